@@ -1,0 +1,51 @@
+# snipe-rail
+
+CORNER ?= tt
+CONFIG := signoff/ldo.toml
+BENCHES := iq window codes step_up step_down loop burst startup
+PYTHON ?= python3
+
+.PHONY: all netlists check unit signoff pending blocks demo $(BENCHES)
+
+all: netlists
+
+# Generated netlists
+netlists: spice/ldo_ctrl.sp spice/dac.sp
+
+spice/ldo_ctrl.sp: rtl/ldo_ctrl.sv tools/ctrl_netlist.sh tools/ctrl_spice.py
+	tools/ctrl_netlist.sh
+
+spice/dac.sp: tools/gen_dac.py
+	$(PYTHON) tools/gen_dac.py
+
+# Tests: regenerate, compare, unit tests, whole sign-off, open items
+check:
+	tools/ctrl_netlist.sh
+	$(PYTHON) tools/gen_dac.py
+	git diff --exit-code -- spice/ldo_ctrl.sp spice/dac.sp
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+	$(MAKE) pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG) -j $$(nproc)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# One bench at one corner: make burst CORNER=slow_cold
+$(BENCHES): netlists
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Block testbenches, outside the sign-off
+blocks: netlists
+	for bench in bias dac ctrl; do benches/blocks/run.sh $$bench $(CORNER) || exit 1; done
+
+# Main job: the burst profile at tt, code 8, with a plot of the rail and both devices
+demo: netlists
+	signoff sim $(CONFIG) burst --corner tt
+	$(PYTHON) tools/plot_burst.py build/signoff/ldo.sim.burst/spec/burst/tt build/burst_tt.png

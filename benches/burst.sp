@@ -1,0 +1,32 @@
+Readout-burst profile through the whole regulator
+.param code=8 ten=1n en0=1 rforce=1 ramp=0 tramp=1n vref_v=0.3
+.option method=gear reltol=1e-4
+.include ../spice/ldo.sp
+.include supply.inc
+.include rail.inc
+XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
+
+* burst profile at 5 mA
+.include ../tests/cases/readout_burst.inc
+Vamp amp 0 5m
+Bla load_a 0 V=v(shape)*v(amp)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* measure both edges
+dc Vsw -0.06 0.06 0.5m
+let rail_v = v(out)
+let reg_a = i(Vsw)
+wrdata edges.txt rail_v reg_a
+
+* free the rail and run the profile
+alter Rforce = 1e12
+save v(out) i(Vmp) i(Vmn) v(load_a)
+tran 5n 56u 0 50n
+let mp_a = i(Vmp)
+let mn_a = i(Vmn)
+wrdata burst.txt v(out) mp_a mn_a v(load_a)
+.endc
+.end

@@ -1,0 +1,19 @@
+Quiescent current with the rail held at the set point
+.param code=8 ten=1u en0=0 rforce=1 ramp=0 tramp=1n vref_v=0.3
+.option method=gear reltol=1e-4
+.include ../spice/ldo.sp
+.include supply.inc
+.include rail.inc
+Vload load_a 0 0
+XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(Vdd) i(Vsw)
+tran 20n 40u
+let supply_a = -i(Vdd)
+let rail_a = -i(Vsw)
+wrdata iq.txt supply_a rail_a
+.endc
+.end

@@ -1,0 +1,93 @@
+* Bias reference
+.subckt bias vdd vss vref en_core vbp vbn bias_ok vref_ok
+
+* invert the enable
+XMEP en_b en_core vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMEN en_b en_core vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* set I = VGS(M1) / R
+* stacks of two w=1u l=2u units run the core at half the unit current
+XMP1A vbp vbp p1 vdd sg13_lv_pmos w=1u l=2u
+XMP1B p1 vbp vdd vdd sg13_lv_pmos w=1u l=2u
+XMP2A gate2 vbp p2 vdd sg13_lv_pmos w=1u l=2u
+XMP2B p2 vbp vdd vdd sg13_lv_pmos w=1u l=2u
+XM1A gate2 sense n1 vss sg13_lv_nmos w=1u l=2u
+XM1B n1 sense vss vss sg13_lv_nmos w=1u l=2u
+XM2 drain2 gate2 sense vss sg13_lv_nmos w=2u l=2u
+* series switch cuts the hot leakage of M2 while disabled
+XM2E vbp en_core drain2 vss sg13_lv_nmos w=1u l=0.5u
+
+* split the resistor, tap for the vref_ok threshold
+* 1.9 Mohm in all for 125 nA
+XR1 sense r1 vss rhigh w=0.5u l=63u
+XR2 r1 r2 vss rhigh w=0.5u l=63u
+XR3 r2 r3 vss rhigh w=0.5u l=63u
+XR4 r3 r4 vss rhigh w=0.5u l=63u
+XR5 r4 r5 vss rhigh w=0.5u l=63u
+XR6 r5 r6 vss rhigh w=0.5u l=63u
+XR7 r6 r7 vss rhigh w=0.5u l=63u
+XR8 r7 tap vss rhigh w=0.5u l=63u
+XR9 tap r9 vss rhigh w=0.5u l=63u
+XR10 r9 vss vss rhigh w=0.5u l=63u
+
+* feed the vbn diode from its own leg
+XMP3A vbn vbp p3 vdd sg13_lv_pmos w=1u l=2u
+XMP3B p3 vbp vdd vdd sg13_lv_pmos w=1u l=2u
+* 1.2u wide because the units run at 0.5 V drain, where DIBL adds 20 percent
+XMNDA vbn vbn n3 vss sg13_lv_nmos w=1.2u l=2u
+XMNDB n3 vbn vss vss sg13_lv_nmos w=1.2u l=2u
+
+* clamp everything off while disabled
+XMCP vbp en_core vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMCN vbn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMCG gate2 en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* latch the start-up request
+* start is held high until the resistor voltage shows about half the design
+* current, then the latch turns its own pull-up off and draws nothing.
+XMSR start en_core vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMSP start start_b vdd vdd sg13_lv_pmos w=0.15u l=10u
+XMSD start sense start_s vss sg13_lv_nmos w=4u l=1u
+XMSE start_s en_core vss vss sg13_lv_nmos w=1u l=0.5u
+XMSIP start_b start vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMSIN start_b start vss vss sg13_lv_nmos w=0.3u l=0.13u
+* preset the latch while the supply ramps
+XCSU vdd start cap_cmim w=5u l=5u
+XCSD start_b vss cap_cmim w=5u l=5u
+
+* pull vbp down while starting
+* keep the pull weak to limit the overshoot of every mirror in the core
+XMKU vbp start kick vss sg13_lv_nmos w=0.15u l=4u
+XMKE kick en_core vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* flag a started reference
+* an eighth-unit pull-up against a half unit on the resistor voltage in
+* series with a quarter unit on vbn, so that vbn must have come up too
+XMFP flag vbp vdd vdd sg13_lv_pmos w=0.5u l=8u
+XMFS flag start_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMFN flag sense fn vss sg13_lv_nmos w=1u l=4u
+XMFV fn vbn vss vss sg13_lv_nmos w=0.5u l=4u
+XMOP bias_ok flag vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMON bias_ok flag vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* pull vref down, 33 nA or 0.3 mV through 10 kohm
+XMPD vref vbn vss vss sg13_lv_nmos w=0.5u l=16u
+
+* compare vref with the tap
+* a 1:20 pair into a 20:1 load puts about 0.22 V of offset on the tap side,
+* so the tap carries only a fifth of the drift of VGS(M1).
+XMCT tail vbp vdd vdd sg13_lv_pmos w=1u l=8u
+XMI1 cmp vref tail tail sg13_lv_pmos w=20u l=1u ng=4
+XMI2 cmd tap tail tail sg13_lv_pmos w=1u l=1u
+XMLD cmd cmd vss vss sg13_lv_nmos w=10u l=2u ng=2
+XMLO cmp cmd vss vss sg13_lv_nmos w=0.5u l=2u
+
+* gain up and buffer, held low until the reference has started
+XMGP above vbp vdd vdd sg13_lv_pmos w=0.5u l=8u
+XMGN above cmp vss vss sg13_lv_nmos w=1u l=1u
+XMGD above flag vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMBP ok_b above vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMBN ok_b above vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMVP vref_ok ok_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMVN vref_ok ok_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends bias

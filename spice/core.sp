@@ -1,0 +1,43 @@
+* Regulator core
+
+.include bias.sp
+.include ea.sp
+.include drive_src.sp
+.include drive_snk.sp
+.include ffwd_cmp.sp
+.include ffwd_src.sp
+.include ffwd_snk.sp
+.include output_stage.sp
+
+.subckt ldo_core vdd vddp vss vssp out vref fb_dn fb_up en_core release bias_ok vref_ok
+
+* bias
+XBIAS vdd vss vref en_core vbp vbn bias_ok vref_ok bias
+
+* Decouple the vref pin, then filter vref for the amplifiers and detectors, so that their kickback
+* stays off the pin and off the bias block's vref_ok comparator.
+XCVP vref vss cap_cmim w=26u l=26u
+XRVF vref vref_f vss rhigh w=0.5u l=68u
+* 200 kohm and 0.6 pF, 120 ns
+XCVF vref_f vss cap_cmim w=20u l=20u
+
+* source loop
+XEAP vdd vss vref_f fb_dn vbp src_in ea
+XDRP vdd vss src_in gp vbp vbn src_active drive_src
+XFFP vdd vss fb_dn vref_f vbp vbn src_in arm_src fire_src ffwd_src
+
+* sink loop
+XEAN vdd vss fb_up vref_f vbp gn ea
+XDRN vdd vss gn vbp vbn snk_active drive_snk
+XFFN vdd vss fb_up vref_f vbp vbn gn arm_snk fire_snk ffwd_snk
+
+* output devices and clamps
+XOUT vdd vddp vss vssp out gp gn release src_active snk_active fire_src fire_snk
++ arm_src arm_snk output_stage
+
+* wire loads
+XCGP gp vss cparasitic c=30f
+XCGN gn vss cparasitic c=30f
+XCBP vbp vss cparasitic c=50f
+XCBN vbn vss cparasitic c=50f
+.ends ldo_core
