@@ -1,6 +1,5 @@
 Quiescent current with the rail held at the set point
 .param code=8 ten=1u en0=0 rforce=1 ramp=0 tramp=1n vref_v=0.3
-.option method=gear reltol=1e-4
 .include ../spice/ldo.sp
 .include supply.inc
 .include rail.inc

@@ -1,6 +1,5 @@
 Loop gain of each linear loop, broken at its divider bus
 .param code=0 iout_ma=1 ten=1n en0=1 ramp=0 tramp=1n vref_v=0.3
-.option method=gear reltol=1e-4
 .include ../spice/ldo.sp
 .include supply.inc
 

@@ -1,6 +1,5 @@
 Load step 5 to 0 mA from each edge of the window
 .param code=8 ten=1n en0=1 rforce=1 ramp=0 tramp=1n vref_v=0.3
-.option method=gear reltol=1e-4
 .include ../spice/ldo.sp
 .include supply.inc
 .include rail.inc

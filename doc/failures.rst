@@ -72,16 +72,23 @@ Sink mirror at 1:1040 instead of 1:1600
    bias units so that MN still holds about 7 mA (DC sweep of the mirror at
    each corner).
 
-Transient stopped with 'timestep too small' at ``vref``
-   ``vref`` carried only gate capacitance behind its 10 kohm source, and the
-   comparators' gate coupling made it stiff. The core now carries its wire
-   load on ``vref`` (100 fF).
+Release dropped each time the source feed-forward fired
+   The source leg was 100 bias units of NMOS on ``vbn`` with its switch at
+   the source. Closing the switch pulled the leg's source down and coupled
+   the step through 1.2 pF of gate into ``vbn``, which the bias block's
+   started flag saw as a failed bias, so ``vref_ok`` and ``release`` fell and
+   MP was clamped off with the rail at 0.40 V (whole regulator, 5 mA step,
+   tt, code 8). The leg is now 20 units of PMOS on ``vbp`` feeding the gate
+   drive's NMOS diode, with its switch at the drain, so neither its gate nor
+   its source moves.
 
 Transients stopped with 'timestep too small' at the ``vref`` pin
    Burst, step-down and step-up runs aborted at feed-forward events with the
    Newton iteration failing at ``vref``. A 1 pF decoupling capacitor on the
    pin and a 200 kohm, 0.6 pF filter in front of the amplifiers and
-   detectors did not cure it. Moving the ``vref_ok`` comparator's gate off the
-   pin did, and so did ngspice's ``rshunt=1e12`` option (1 pA per volt at
-   every node), which the sign-off configuration now sets. The step-down
-   bench at tt, code 0, was used for both trials.
+   detectors did not cure it, and ngspice's ``rshunt`` option alone cured it
+   in one run but not in the next. The ``vref_ok`` comparator's wide input
+   pair, whose bulk follows its tail, kicked the pin. Its gate now sits
+   behind 200 kohm and 0.3 pF, and the sign-off runs ngspice with
+   ``maxord=2`` and ``rshunt=1e12`` (1 pA per volt at every node). Both
+   trials used the step-down bench at tt, code 0.

@@ -77,7 +77,11 @@ XMPD vref vbn vss vss sg13_lv_nmos w=0.5u l=16u
 * a 1:20 pair into a 20:1 load puts about 0.22 V of offset on the tap side,
 * so the tap carries only a fifth of the drift of VGS(M1).
 XMCT tail vbp vdd vdd sg13_lv_pmos w=1u l=8u
-XMI1 cmp vref tail tail sg13_lv_pmos w=20u l=1u ng=4
+* Isolate the pair from the pin with 200 kohm and 0.3 pF. Its kickback
+* at feed-forward events stalled transients at the pin.
+XRVS vref vref_s vss rhigh w=0.5u l=68u
+XCVS vref_s vss cap_cmim w=14u l=14u
+XMI1 cmp vref_s tail tail sg13_lv_pmos w=20u l=1u ng=4
 XMI2 cmd tap tail tail sg13_lv_pmos w=1u l=1u
 XMLD cmd cmd vss vss sg13_lv_nmos w=10u l=2u ng=2
 XMLO cmp cmd vss vss sg13_lv_nmos w=0.5u l=2u
