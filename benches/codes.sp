@@ -1,5 +1,5 @@
 Window edges at every code
-.param code=0 ten=1n en0=1 rforce=1 ramp=0 tramp=1n vref_v=0.3
+.param code=0 ten=1n en0=1 trelease=1 ramp=0 tramp=1n vref_v=0.3
 .include ../spice/ldo.sp
 .include supply.inc
 .include rail.inc

@@ -1,5 +1,5 @@
 Quiescent current with the rail held at the set point
-.param code=8 ten=1u en0=0 rforce=1 ramp=0 tramp=1n vref_v=0.3
+.param code=8 ten=1u en0=0 trelease=1 ramp=0 tramp=1n vref_v=0.3
 .include ../spice/ldo.sp
 .include supply.inc
 .include rail.inc

@@ -1,10 +1,12 @@
 * Bench rail, load and buck
 
-* Force the rail through rforce for the edge sweeps (sweep Vsw around the
-* set point), then raise rforce to leave the rail to the regulator.
+* Force the rail through 1 ohm for the edge sweeps (sweep Vsw around the
+* set point). A transient starts forced, so that its operating point is well
+* posed, and the force fades out over 100 ns from trelease.
 Vsw sw 0 0
 Vforce force sw {0.4+0.02*code}
-Rforce force out {rforce}
+Vgforce gforce 0 PWL(0 1 {trelease} 1 {trelease+100n} 0)
+Bforce force out I=v(force,out)*v(gforce)
 
 * rail capacitor
 Cout out 0 10n

@@ -1,5 +1,5 @@
 Start-up from a supply ramp, with a held-up rail and with a low reference
-.param code=8 ten=12u en0=0 rforce=1 ramp=1 tramp=10u vref_v=0.3
+.param code=8 ten=12u en0=0 trelease=1 ramp=1 tramp=10u vref_v=0.3
 .include ../spice/ldo.sp
 .include supply.inc
 .include rail.inc

@@ -1,5 +1,5 @@
 Load step 5 to 0 mA from each edge of the window
-.param code=8 ten=1n en0=1 rforce=1 ramp=0 tramp=1n vref_v=0.3
+.param code=8 ten=1n en0=1 trelease=1u ramp=0 tramp=1n vref_v=0.3
 .include ../spice/ldo.sp
 .include supply.inc
 .include rail.inc
@@ -19,17 +19,22 @@ dc Vsw -0.06 0.06 0.5m
 let rail_v = v(out)
 let reg_a = i(Vsw)
 wrdata edges.txt rail_v reg_a
+meas dc sw_dn find v(sw) when i(Vsw)=10u fall=1
+meas dc sw_up find v(sw) when i(Vsw)=-10u fall=1
+set sink_edge = $&sw_up
 
-* free the rail, which settles on the source edge with the buck equal to the load
-alter Rforce = 1e12
+* start on the source edge, where the buck falls 10 uA short of the load
+alter Vsw dc = $&sw_dn
+alter Vextra dc = -10u
 save v(out) i(Vmp) i(Vmn)
 tran 5n 10u 0 50n
 let mp_a = i(Vmp)
 let mn_a = i(Vmn)
 wrdata from_dn.txt v(out) mp_a mn_a
 
-* let the buck exceed the load by 20 uA, so that the rail settles on the sink edge
-alter Vextra dc = 20u
+* start on the sink edge, where the buck exceeds the load by 10 uA
+alter Vsw dc = $sink_edge
+alter Vextra dc = 10u
 tran 5n 10u 0 50n
 let mp_a = i(Vmp)
 let mn_a = i(Vmn)

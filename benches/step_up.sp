@@ -1,5 +1,5 @@
 Load step 0 to 5 mA from the rail settled on its source edge
-.param code=8 ten=1n en0=1 rforce=1 ramp=0 tramp=1n vref_v=0.3
+.param code=8 ten=1n en0=1 trelease=1u ramp=0 tramp=1n vref_v=0.3
 .include ../spice/ldo.sp
 .include supply.inc
 .include rail.inc
@@ -19,9 +19,12 @@ dc Vsw -0.06 0.06 0.5m
 let rail_v = v(out)
 let reg_a = i(Vsw)
 wrdata edges.txt rail_v reg_a
+meas dc sw_dn find v(sw) when i(Vsw)=10u fall=1
+meas dc sw_up find v(sw) when i(Vsw)=-10u fall=1
 
-* free the rail, so that it settles on the source edge
-alter Rforce = 1e12
+* start on the source edge, where the buck falls 10 uA short of the load
+alter Vsw dc = $&sw_dn
+alter Vextra dc = -10u
 save v(out) i(Vmp) i(Vmn)
 tran 5n 10u 0 50n
 let mp_a = i(Vmp)

@@ -28,7 +28,8 @@ made yet is marked open.
        disarming: a firing path or an active linear loop clamps the other
        gate and disarms the other path.
      - Rows ``no_overlap`` and ``undershoot`` at fast_hot, code 15. Open:
-       not yet run at fast_hot.
+       at fast_hot the source edge has moved above Vup (R13), so the step
+       bench finds no sink edge at code 15 and prints no figure.
    * - R2
      - A PTAT bias spreads the 2 uA tail from 1.2 to 3.6 uA over corners, so
        the source loop cannot reach 2 mA at slow_cold.
@@ -43,7 +44,8 @@ made yet is marked open.
      - ``gn`` carries only MN (80 um) and the diode stack, about 0.15 pF, and
        the sink leg is 7 uA, so ``gn`` slews in about 15 ns. No separate kick
        was needed in the first cut.
-     - Row ``overshoot`` at slow_cold, code 0. Open.
+     - Row ``overshoot`` at slow_cold, code 0: 30.6 mV (step-down bench,
+       schematic).
    * - R4
      - With the buck equal to the load the loop bench measures the device at
        0.4 uA, and a load cannot bias the sink loop.
@@ -80,7 +82,9 @@ made yet is marked open.
      - Speed-up capacitors of about 1 pF hold each bus at 0.77 of a fast
        rail step or more (divider testbench, all corners). The fall and rise
        detectors run at 0.5 uA.
-     - Rows ``undershoot`` and ``overshoot`` at slow_cold, code 15. Open.
+     - Row ``undershoot`` at slow_cold, code 15: 33.7 mV (step-up bench,
+       schematic). Row ``overshoot`` there: the run aborted with the
+       simulator fault of the design failures list, so it is open.
    * - R9
      - fast_hot: a 20 mA sink leg releases inside the window and drives the
        rail through Vdown while MN still conducts.
@@ -98,7 +102,10 @@ made yet is marked open.
      - minor
      - A PMOS from ``out`` to ``gp``, gated by ``vddp``, holds ``gp`` at the
        rail while the supply is below it.
-     - Start-up bench, held-rail case, figure ``reverse_ua`` (own row). Open.
+     - Start-up bench, held-rail case, figure ``reverse_ua`` (own row):
+       38 uA at tt, unmet. The guard keeps the channel off, and the
+       current is MP's drain junction to its well, forward biased while
+       ``vdd`` is below the rail. A well switch is not built yet.
    * - R12
      - The step benches started at Vset, so the detector fired near Vdown
        plus 3 mV and the undershoot read 23 mV low.
@@ -106,7 +113,8 @@ made yet is marked open.
      - The step benches start from the operating point with the rail free,
        which lies on the source edge (or on the sink edge with the buck 20 uA
        above the load), and print how far from the measured edge they start.
-     - Rows ``undershoot`` and ``overshoot``.
+     - Rows ``undershoot`` and ``overshoot``: every step run at tt starts
+       within 10 uV of its measured edge.
    * - R13
      - 85 C, dead zone: off-device leakage into the PMOS diode, multiplied by
        the mirror, turns MP on.
@@ -114,7 +122,12 @@ made yet is marked open.
      - Bias-derived bleeds of about 100 nA on ``gp`` and ``gn``, and cross
        clamps.
      - Rows ``no_overlap``, ``function`` and the window rows at fast_hot.
-       Open.
+       Open, and the case holds in a new form: at fast_hot, code 0, with
+       the rail at Vset, the source mirror's own 5 um NMOS leaks about
+       70 nA into gp from a gate at 52 mV, and MP carries 71 uA. The
+       source edge sits 27 mV above Vset (operating point of the step-up
+       deck, fast_hot, code 0). A 25 nA bleed on the mirror's input did
+       not move it.
    * - R14
      - ``vref`` at 0.20 V, code 15: Vup falls below the rail, MN sinks
        3 mA, and the source path fires against it.
@@ -122,7 +135,7 @@ made yet is marked open.
      - ``vref_ok`` comparator in the release condition, weak pull-down on
        ``vref``.
      - Start-up bench, low-reference case, figure ``low_vref_sink_ua`` (own
-       row). Open.
+       row): 3.6 nA at tt.
    * - R15
      - fast_hot, 0 to 5 mA: with both detectors on one level a 20 mA leg
        fires the sink inside the window.
@@ -144,7 +157,9 @@ made yet is marked open.
      - The step bench also reports the rebound above Vup and runs a 1 mA
        step. The leg is not yet reduced as the deficit falls.
      - Step-up bench, figures ``rebound_mv`` and ``rebound_1ma_mv`` (own
-       rows). Open.
+       rows): the rail stays 50 mV or more below Vup after both steps at
+       tt and slow_cold, codes 0 and 15. The leg is still open as a design
+       item, and fast_hot is not measured (R13).
    * - S3
      - The model agreement row takes model minus transistors, so a model far
        too optimistic passes.
@@ -159,4 +174,5 @@ made yet is marked open.
      - The start-up measurement prints ``ready_us`` only if the final core
        current is within 25 percent of its design value and ``release`` has
        gone high, and fails the run otherwise.
-     - Measurement tests and the start-up bench. Open.
+     - Measurement tests, and the start-up bench: ``ready_us`` 6.5 us at
+       tt.

@@ -82,13 +82,56 @@ Release dropped each time the source feed-forward fired
    drive's NMOS diode, with its switch at the drain, so neither its gate nor
    its source moves.
 
-Transients stopped with 'timestep too small' at the ``vref`` pin
-   Burst, step-down and step-up runs aborted at feed-forward events with the
-   Newton iteration failing at ``vref``. A 1 pF decoupling capacitor on the
-   pin and a 200 kohm, 0.6 pF filter in front of the amplifiers and
-   detectors did not cure it, and ngspice's ``rshunt`` option alone cured it
-   in one run but not in the next. The ``vref_ok`` comparator's wide input
-   pair, whose bulk follows its tail, kicked the pin. Its gate now sits
-   behind 200 kohm and 0.3 pF, and the sign-off runs ngspice with
-   ``maxord=2`` and ``rshunt=1e12`` (1 pA per volt at every node). Both
-   trials used the step-down bench at tt, code 0.
+Transients stopped with 'timestep too small' at feed-forward events
+   Burst, step-down and step-up runs aborted whenever a feed-forward path
+   switched, always naming ``vref``. That node is only the first free node
+   of the netlist, and every node failed at once. With the floating-point
+   invalid trap set under gdb, the PSP model's evaluation was the first to
+   produce a NaN, although it does so harmlessly elsewhere too, so the
+   offending instance was not found. The same abort came with ideal
+   resistors and capacitors in place of rhigh and cmim, with looser
+   tolerances, with ``itl4`` from 4 to 100 and with the trapezoidal method.
+   Two changes made the runs complete. First, the shared bias lines carried
+   only 50 fF of wire, and the saved waveforms showed ``vbp`` jumping by
+   14 mV as the sink leg switched. ``vbp`` now has 1.35 pF to ``vdd``,
+   ``vbn`` 0.6 pF to ``vss``, and each leg's gate is fed through 200 kohm.
+   Second, the sign-off runs ngspice with ``trtol=1``, so the time step
+   stays short through each feed-forward edge. That costs about four times
+   the run time of the default (7). The step-down bench at tt, codes 0 and
+   15, aborted without it and completed with it. The earlier trials (a
+   decoupled ``vref`` pin, a filtered ``vref`` for the amplifiers, an
+   isolated ``vref_ok`` pair, ``maxord=2`` and ``rshunt``) stayed in,
+   although none of them was the cure.
+
+Feed-forward comparators slow and chattering
+   The comparators' first stage can only swing up to its tail, about 0.7 V
+   with the bus at 0.3 V, and it drove an inverter whose threshold is near
+   0.6 V. The output crossed that threshold slowly and without margin, so
+   the fall detector fired about 125 ns after the bus crossed its threshold
+   and the source path chattered at about 12 MHz with the rail 40 to 58 mV
+   below Vdown (burst, tt, code 8). An NMOS gain stage with a threshold
+   near 0.35 V now sits between the pair and the inverter. The first firing
+   came 60 ns earlier and the rail stayed within 30 mV of Vdown in the same
+   run.
+
+Free-rail operating points failed in the step benches
+   With the buck equal to the load the rail has no defined level inside
+   the window, and ngspice's operating point fell back to a transient one
+   or failed (step-down, tt, code 0). Each transient bench now starts with
+   the rail forced to the edge measured in the same run, with the buck
+   10 uA short of (or beyond) the load so that the edge is also the rail's
+   rest point, and fades the force out over 100 ns from 1 us. The runs then
+   start within 10 uV of the measured edge.
+
+Sink edge 11 mV above target
+   The sink amplifier must supply the gn bleed (about 100 nA) before MN
+   conducts, which costs about 4 mV at the bus and 8 mV at the rail at code
+   8. The sink path's window comparator has no such offset, so it fired up
+   to 15 mV inside the measured window and MN sank up to 7 mA there for
+   9.6 us of the burst (tt, code 8). The bleed is now about 25 nA.
+
+Overlap of 80 uA at the start of each burst
+   The cross clamp on gn returned to ``vssp`` and the one on gp to
+   ``vddp``, so the gate charge that a clamp removed showed as device
+   current in the output devices' own pins. Both clamps now return to
+   ``vss`` and ``vdd``.

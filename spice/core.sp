@@ -40,4 +40,10 @@ XCGP gp vss cparasitic c=30f
 XCGN gn vss cparasitic c=30f
 XCBP vbp vss cparasitic c=50f
 XCBN vbn vss cparasitic c=50f
+
+* Decouple both bias lines. The comparators and legs that switch on them
+* otherwise close a fast loop through their own tails, which stops the
+* transient at each feed-forward event.
+XCDP vbp vdd cap_cmim w=30u l=30u
+XCDN vbn vss cap_cmim w=20u l=20u
 .ends ldo_core

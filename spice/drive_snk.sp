@@ -11,8 +11,10 @@ XMD1 gn gn s1 vss sg13_lv_nmos w=0.15u l=0.13u
 XMD2 s1 gn s2 vss sg13_lv_nmos w=0.15u l=0.13u
 XMD3 s2 gn vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* bleed, about 100 nA against 85 C leakage on gn
-XMB gn vbn vss vss sg13_lv_nmos w=1u l=5u
+* Bleed about 25 nA only. The amplifier must supply the bleed before MN
+* conducts, and 100 nA moved Vup up by about 8 mV. Inside the window the
+* amplifier itself pulls gn low, so leakage needs no larger bleed here.
+XMB gn vbn vss vss sg13_lv_nmos w=0.5u l=10u
 
 * activity flag, a replica stack against a 60 nA pull-up
 XMR1 sense gn r1 vss sg13_lv_nmos w=0.15u l=0.13u

@@ -15,7 +15,12 @@ XM2 raw g2 tail vdd sg13_lv_pmos w=2u l=0.5u
 XM3 d1 d1 vss vss sg13_lv_nmos w=1u l=1u
 XM4 raw d1 vss vss sg13_lv_nmos w=1u l=1u
 
-* restore logic levels
-XI1 raw_b raw vdd vss sg13g2_inv_1
-XI2 out raw_b vdd vss sg13g2_inv_1
+* Gain stage with an NMOS threshold near 0.35 V. The first stage swings only
+* up to its tail, about 0.7 V with the bus at 0.3 V, which an inverter's
+* 0.6 V threshold would meet slowly and without margin.
+XM5 mid raw vss vss sg13_lv_nmos w=1u l=0.5u
+XM6 mid vbp vdd vdd sg13_lv_pmos w=2u l=2u
+
+* restore logic level
+XI1 out mid vdd vss sg13g2_inv_1
 .ends ffwd_cmp

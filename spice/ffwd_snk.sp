@@ -20,9 +20,10 @@ XCB vdd vss fb vref vbp above ffwd_cmp w1=2u
 XAF fire rise above arm vdd vss sg13g2_and3_1
 XIF fire_b fire vdd vss sg13g2_inv_1
 
-* hold leg, 29 bias units for about 7.2 uA, which MN mirrors at about 1:1000.
-* The switch sits at the drain, so the leg's gate and source never move and
-* the shared bias sees no kick.
-XML leg vbp vdd vdd sg13_lv_pmos w=29u l=2u ng=6
+* hold leg, 29 bias units for about 7.2 uA, which MN mirrors at about 1:1000
+* Feed the leg's gate through 200 kohm, because its channel charge changes
+* with every switching of the drain and would otherwise kick the shared vbp.
+XRG vbp gate vdd rhigh w=0.5u l=68u
+XML leg gate vdd vdd sg13_lv_pmos w=29u l=2u ng=6
 XMW gn fire_b leg vdd sg13_lv_pmos w=2u l=0.13u
 .ends ffwd_snk

@@ -20,9 +20,11 @@ XCB vdd vss vref fb vbp below ffwd_cmp w1=2u
 XAF fire fall below arm vdd vss sg13g2_and3_1
 
 * hold leg, 20 bias units for 5 uA into the gate drive's NMOS diode, which
-* reaches MP at 1:1500. The switch sits at the drain, so the leg's gate and
-* source never move and the shared bias sees no kick.
+* reaches MP at 1:1500
+* Feed the leg's gate through 200 kohm, because its channel charge changes
+* with every switching of the drain and would otherwise kick the shared vbp.
 XIF fire_b fire vdd vss sg13g2_inv_1
-XML leg vbp vdd vdd sg13_lv_pmos w=20u l=2u ng=4
+XRG vbp gate vdd rhigh w=0.5u l=68u
+XML leg gate vdd vdd sg13_lv_pmos w=20u l=2u ng=4
 XMW drive fire_b leg vdd sg13_lv_pmos w=2u l=0.13u
 .ends ffwd_src

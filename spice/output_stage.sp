@@ -16,9 +16,10 @@ XAS arm_src release_b snk_active fire_snk vdd vss sg13g2_nor3_1
 XAN arm_snk release_b src_active fire_src vdd vss sg13g2_nor3_1
 XIN clamp_n arm_snk vdd vss sg13g2_inv_1
 
-* gate clamps
-XMCP gp arm_src vddp vddp sg13_lv_pmos w=2u l=0.13u
-XMCN gn clamp_n vssp vss sg13_lv_nmos w=2u l=0.13u
+* Return the gate clamps to vdd and vss, so that the charge they take off
+* the gates never shows in the output devices' own pins.
+XMCP gp arm_src vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMCN gn clamp_n vss vss sg13_lv_nmos w=2u l=0.13u
 
 * Pull gp up to out while vdd is below the rail, so MP cannot feed the
 * held-up rail back into a ramping supply.
