@@ -36,7 +36,9 @@ made yet is marked open.
      - serious
      - VGS-over-rhigh reference, flat within 11 percent over the three
        corners in its block testbench.
-     - Row ``phase_margin`` at slow_cold, 2 mA. Open.
+     - Row ``phase_margin`` at slow_cold, 2 mA. Open: not run at slow_cold,
+       and at tt only code 0, 0.1 mA gives a figure (84.7 and 90.1 degrees).
+       The sink operating points abort with a NaN from the MOS model.
    * - R3
      - slow_cold, code 0, 5 to 0 mA: a 3 uA leg needs about 105 ns to slew
        0.6 pF on ``gn``.
@@ -68,13 +70,14 @@ made yet is marked open.
      - fatal
      - Direct NMOS mirror, its diode a stack of three 0.15/0.13 devices, so
        ``gn`` carries only MN's own capacitance.
-     - Row ``phase_margin`` at fast_hot, code 0, 0.1 mA. Open.
+     - Row ``phase_margin`` at fast_hot, code 0, 0.1 mA. Open: not run at
+       fast_hot.
    * - R7
      - With the bias spread, N must be about 2600 at slow_cold, and gm rises
        to 45 uS at fast_hot.
      - fatal
      - Flat bias, N of about 1000 (sink) and 1500 (source).
-     - Row ``phase_margin`` at both extremes. Open.
+     - Row ``phase_margin`` at both extremes. Open: not run there.
    * - R8
      - slow_cold, code 15: a 0.18 uA detector sees 0.22 mV/ns of bus slope
        and needs 84 ns, giving 87 mV of undershoot.
