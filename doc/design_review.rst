@@ -46,8 +46,9 @@ made yet is marked open.
      - ``gn`` carries only MN (80 um) and the diode stack, about 0.15 pF, and
        the sink leg is 7 uA, so ``gn`` slews in about 15 ns. No separate kick
        was needed in the first cut.
-     - Row ``overshoot`` at slow_cold, code 0: 30.6 mV (step-down bench,
-       schematic).
+     - Row ``overshoot`` at slow_cold, code 0. Open: 30.6 mV in a step-down
+       run before node damping was set, and the sign-off run aborts there
+       with the simulator fault of the design failures list.
    * - R4
      - With the buck equal to the load the loop bench measures the device at
        0.4 uA, and a load cannot bias the sink loop.
@@ -63,7 +64,10 @@ made yet is marked open.
      - serious
      - MP and MN have their own pins ``vddp`` and ``vssp``, and the benches
        read the device currents there.
-     - Row ``no_overlap``.
+     - Row ``no_overlap``: 10.3 uA at tt, burst bench, for under 1 ns
+       while the gp clamp charges MP's gate through ``vddp``; unmet. The
+       clamps now return to ``vdd`` and ``vss``, which removed an 80 uA
+       reading of the same kind on gn.
    * - R6
      - A one-stage sink mirror of minimum units puts 0.41 pF on ``gn``, and
        the ``gn`` pole sits too close to the crossover at code 0, fast_hot.
@@ -86,14 +90,16 @@ made yet is marked open.
        rail step or more (divider testbench, all corners). The fall and rise
        detectors run at 0.5 uA.
      - Row ``undershoot`` at slow_cold, code 15: 33.7 mV (step-up bench,
-       schematic). Row ``overshoot`` there: the run aborted with the
-       simulator fault of the design failures list, so it is open.
+       schematic). Row ``overshoot`` there aborts with the simulator fault
+       of the design failures list, so it is open.
    * - R9
      - fast_hot: a 20 mA sink leg releases inside the window and drives the
        rail through Vdown while MN still conducts.
      - serious
      - As R1, and a path fires only while its bus is past ``vref`` (S1).
-     - Rows ``no_overlap`` and ``function`` at fast_hot. Open.
+     - Rows ``no_overlap`` and ``function`` at fast_hot: 20.8 uA and 120 mV
+       (burst bench), both unmet, because MP leaks inside the window there
+       (R13).
    * - R10
      - Interdigitated 1 um diode fingers put 1.9 pF on ``gn``.
      - serious
@@ -116,8 +122,8 @@ made yet is marked open.
      - The step benches start from the operating point with the rail free,
        which lies on the source edge (or on the sink edge with the buck 20 uA
        above the load), and print how far from the measured edge they start.
-     - Rows ``undershoot`` and ``overshoot``: every step run at tt starts
-       within 10 uV of its measured edge.
+     - Rows ``undershoot`` and ``overshoot``: every step run that completes
+       starts within 15 uV of its measured edge.
    * - R13
      - 85 C, dead zone: off-device leakage into the PMOS diode, multiplied by
        the mirror, turns MP on.
@@ -145,14 +151,17 @@ made yet is marked open.
      - serious
      - Legs of about 7.5 mA, cross clamps and disarming, and each path needs
        its bus past ``vref`` (S1).
-     - Rows ``no_overlap`` and ``function`` at fast_hot. Open.
+     - Rows ``no_overlap`` and ``function`` at fast_hot: 20.8 uA and 120 mV
+       (burst bench), both unmet, because MP leaks inside the window there
+       (R13).
    * - S1
      - After a burst the rail rests at Vup, and a 0 to 5 mA step fires the
        source path 20 mV later, at Vset plus 5 mV, inside the dead zone.
      - serious
      - Each path fires only while its fall or rise detector and its own
        window comparator (bus past ``vref``) both agree.
-     - Burst bench, figure ``inside_ns`` (own row). Open.
+     - Burst bench, figure ``inside_ns`` (own row): 145 ns at tt and 0 ns
+       at fast_hot. slow_cold aborts, so the row stays open.
    * - S2
      - The release rule assumed the load still takes 5 mA. A 1 mA step fires
        the full leg, and the rail rebounds 4.5 mA times the release time.

@@ -98,7 +98,11 @@ Transients stopped with 'timestep too small' at feed-forward events
    Second, the sign-off runs ngspice with ``trtol=1``, so the time step
    stays short through each feed-forward edge. That costs about four times
    the run time of the default (7). The step-down bench at tt, codes 0 and
-   15, aborted without it and completed with it. The earlier trials (a
+   15, aborted without it and completed with it. That cure is partial. Once
+   node damping was added (next entry) the trajectories moved, and the
+   sign-off run again aborts step-up at tt, code 15, step-down at tt, code
+   0, both step-down runs at slow_cold and the burst at slow_cold. The
+   offending model instance is still unknown, and these rows stay open. The earlier trials (a
    decoupled ``vref`` pin, a filtered ``vref`` for the amplifiers, an
    isolated ``vref_ok`` pair, ``maxord=2`` and ``rshunt``) stayed in,
    although none of them was the cure.
@@ -135,3 +139,13 @@ Overlap of 80 uA at the start of each burst
    ``vddp``, so the gate charge that a clamp removed showed as device
    current in the output devices' own pins. Both clamps now return to
    ``vss`` and ``vdd``.
+
+Operating points of the loop bench failed
+   With the rail driven by a DC current the loop bench's operating point
+   ran through gmin and source stepping and failed, at every current and
+   code at tt. The sign-off now sets ngspice's ``nodedamping``, which
+   limits large Newton updates at operating points. The source and sink
+   points at code 0, 0.1 mA then solved (84.7 and 90.1 degrees). The sink
+   points at higher current still abort, as do some points of the window
+   and codes sweeps near the sink window comparator's threshold, with the
+   same NaN from the MOS model.

@@ -29,16 +29,16 @@ snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-r
 
 ## Results
 
-All figures below come from the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl` with estimated wire loads) and were made with `signoff sim signoff/ldo.toml BENCH --corner CORNER` under the configuration in `signoff/`. Nothing is drawn or extracted yet, and the real-number model is not built, so no figure comes from a layout or the model. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
+All figures below come from the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl` with estimated wire loads) and come from the whole sign-off run, `signoff run signoff/ldo.toml` as `make check` runs it, of the sources as committed. The table names each bench and the codes it ran. Nothing is drawn or extracted yet, and the real-number model is not built, so no figure comes from a layout or the model. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, codes |
 |---|---|---|---|---|---|
 | Quiescent current | at most 12 uA (stretch 8) | 7.17 uA | not required | not required | `iq`, codes 0 and 15 (6.14 uA at 15) |
-| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 37.2 mV | 33.7 mV | 91.6 mV at code 0, none at code 15 | `step_up`, codes 0 and 15 |
-| Overshoot above Vup, 5 to 0 mA | at most 100 mV | 39.7 mV | 30.6 mV at code 0, aborted at code 15 | 36.4 mV at code 0, none at code 15 | `step_down`, codes 0 and 15 |
-| Phase margin, 0.1 to 2 mA | at least 50 degrees | 84.7 (source), 90.1 (sink) at code 0, 0.1 mA; other points aborted | not run | not run | `loop` |
-| Vdown error, 3 sigma | within 20 mV | -6.0 to 13.9 mV (code 0), up to 25.7 mV (code 15), 27 of 30 samples | not run | not run | `window`, codes 0 and 15 |
-| Vup error, 3 sigma | within 20 mV | -8.9 to 16.4 mV (code 0), up to 25.3 mV (code 15), 27 of 30 samples | not run | not run | `window`, codes 0 and 15 |
+| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 30.1 mV at code 0, aborted at code 15 | 33.7 mV | 91.6 mV at code 0, none at code 15 | `step_up`, codes 0 and 15 |
+| Overshoot above Vup, 5 to 0 mA | at most 100 mV | 39.7 mV at code 15, aborted at code 0 | aborted at both codes | 36.4 mV at code 0, none at code 15 | `step_down`, codes 0 and 15 |
+| Phase margin, 0.1 to 2 mA | at least 50 degrees | 84.7 (source), 90.1 (sink) at code 0, 0.1 mA; other points aborted | aborted | aborted | `loop`, codes 0 and 15 |
+| Vdown error, mean and 3 sigma | within 20 mV | -6.0 to 13.9 mV (code 0), up to 25.7 mV (code 15), 27 of 30 samples | up to 21.2 mV, 24 to 26 of 30 | 37.6 to 63.1 mV (code 0), 5 to 26 of 30 | `window`, codes 0 and 15 |
+| Vup error, mean and 3 sigma | within 20 mV | -8.9 to 16.4 mV (code 0), up to 25.3 mV (code 15), 27 of 30 samples | up to 29.0 mV, 24 to 26 of 30 | up to 34.6 mV, 5 to 26 of 30 | `window`, codes 0 and 15 |
 | Code steps | 15 to 25 mV | aborted | not required | not required | `codes`, all 16 codes |
 | Burst excursion outside the window | at most 100 mV | 36.9 mV | aborted at 28.7 us | 120 mV | `burst`, code 8 |
 | Overlap of the two devices | at most 10 uA | 10.3 uA, under 1 ns | aborted | 20.8 uA | `burst`, code 8 |
@@ -49,7 +49,7 @@ The project's own rows from the design review, with the same runs:
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Conduction inside the window (burst) | at most 300 ns | 145 ns | aborted | 0 ns |
-| Rebound above Vup after 5 mA and 1 mA steps | at most 0 mV | -49.8 mV, -50.3 mV | -54.6 mV, -54.6 mV | none at code 15 |
+| Rebound above Vup after 5 mA and 1 mA steps | at most 0 mV | -49.8 mV, -51.0 mV at code 0 | -54.6 mV, -54.6 mV | none at code 15 |
 | MP current back into a ramping supply, rail held at 0.70 V | at most 10 uA | 38 uA | 1.7 uA | 494 uA |
 | MN current with vref at 0.20 V, code 15 | at most 10 uA | 3.6 nA | 1.2 nA | 115 nA |
 
@@ -69,7 +69,7 @@ Run the main job, the readout-burst profile at tt and code 8, with a plot of the
 make demo
 ```
 
-Run the tests (regenerate the netlists, the measurement tests, the whole sign-off, then the open items):
+Run the tests (regenerate the netlists, the measurement tests, the whole sign-off, then the open items). The whole sign-off takes about an hour on eight cores, most of it in the window sweeps and the burst runs:
 
 ```
 make check
