@@ -29,7 +29,7 @@ snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-r
 
 ## Results
 
-All figures below come from the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl` with estimated wire loads) and come from the whole sign-off run, `signoff run signoff/ldo.toml` as `make check` runs it, of the sources as committed. The table names each bench and the codes it ran. Nothing is drawn or extracted yet, and the real-number model is not built, so no figure comes from a layout or the model. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
+All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl` with estimated wire loads) and come from the whole sign-off run, `signoff run signoff/ldo.toml` as `make check` runs it, of the sources as committed. The table names each bench and the codes it ran. Nothing is drawn or extracted yet, and the real-number model is not built, so no figure comes from a layout or the model. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, codes |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The project's own rows from the design review, with the same runs:
 | MP current back into a ramping supply, rail held at 0.70 V | at most 10 uA | 38 uA | 1.7 uA | 494 uA |
 | MN current with vref at 0.20 V, code 15 | at most 10 uA | 3.6 nA | 1.2 nA | 115 nA |
 
-At fast_hot the source mirror's own leakage turns MP on inside the window, so the source edge lies above Vset and the window collapses. Several runs stop with 'timestep too small' when the MOS model returns a NaN at a feed-forward event or near the sink window comparator's threshold. Both are described in `doc/failures.rst` and `doc/design_review.rst`.
+At fast_hot the source mirror's own leakage turns MP on inside the window, so the source edge lies above Vset and the window collapses. Several runs stop with 'timestep too small' when the MOS model returns a NaN at a feed-forward event or near the sink window comparator's threshold. Both are described in the design failures and the design review under `doc/`.
 
 ![Rail and device currents over the burst profile, tt, code 8](doc/burst_tt.png)
 
