@@ -102,8 +102,8 @@ Transients stopped with 'timestep too small' at feed-forward events
    node damping was added (next entry) the trajectories moved, and the
    sign-off run again aborts step-up at tt, code 15, step-down at tt, code
    0, both step-down runs at slow_cold and the burst at slow_cold. The
-   offending model instance is still unknown, and these rows stay open. The earlier trials (a
-   decoupled ``vref`` pin, a filtered ``vref`` for the amplifiers, an
+   offending model instance is still unknown, and these rows stay open.
+   The earlier trials (a decoupled ``vref`` pin, a filtered ``vref`` for the amplifiers, an
    isolated ``vref_ok`` pair, ``maxord=2`` and ``rshunt``) stayed in,
    although none of them was the cure.
 
@@ -132,20 +132,23 @@ Sink edge 11 mV above target
    conducts, which costs about 4 mV at the bus and 8 mV at the rail at code
    8. The sink path's window comparator has no such offset, so it fired up
    to 15 mV inside the measured window and MN sank up to 7 mA there for
-   9.6 us of the burst (tt, code 8). The bleed is now about 25 nA.
+   9.6 us of the burst (tt, code 8). The bleed is now about 25 nA, and Vup
+   then sat 5 mV above target at code 0 and 7 mV at code 15 (step-up, tt).
+   The window comparator still trips about 8 mV below the measured Vup.
 
 Overlap of 80 uA at the start of each burst
    The cross clamp on gn returned to ``vssp`` and the one on gp to
    ``vddp``, so the gate charge that a clamp removed showed as device
    current in the output devices' own pins. Both clamps now return to
-   ``vss`` and ``vdd``.
+   ``vss`` and ``vdd``. A 10.3 uA reading of under 1 ns remains at tt,
+   while the gp clamp charges MP's gate, and is listed as open.
 
 Operating points of the loop bench failed
    With the rail driven by a DC current the loop bench's operating point
    ran through gmin and source stepping and failed, at every current and
    code at tt. The sign-off now sets ngspice's ``nodedamping``, which
    limits large Newton updates at operating points. The source and sink
-   points at code 0, 0.1 mA then solved (84.7 and 90.1 degrees). The sink
-   points at higher current still abort, as do some points of the window
+   points at code 0, 0.1 mA then solved (84.7 and 90.1 degrees). The other
+   23 points of the sign-off run still abort, as do some points of the window
    and codes sweeps near the sink window comparator's threshold, with the
    same NaN from the MOS model.
