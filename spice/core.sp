@@ -5,6 +5,8 @@
 .include drive_src.sp
 .include drive_snk.sp
 .include ffwd_cmp.sp
+.include ffwd_buf.sp
+.include ffwd_logic.sp
 .include ffwd_src.sp
 .include ffwd_snk.sp
 .include output_stage.sp
@@ -23,13 +25,13 @@ XCVF vref_f vss cap_cmim w=20u l=20u
 
 * source loop
 XEAP vdd vss vref_f fb_dn vbp src_in ea
-XDRP vdd vss src_in gp vbp vbn src_active drive_src
-XFFP vdd vss fb_dn vref_f vbp vbn src_in arm_src fire_src ffwd_src
+XDRP vdd vss src_in ff_src gp vbp vbn fire_src src_active drive_src
+XFFP vdd vss fb_dn vref_f vbp vbn ff_src arm_src fire_src ffwd_src
 
 * sink loop
-XEAN vdd vss fb_up vref_f vbp gn ea
-XDRN vdd vss gn vbp vbn snk_active drive_snk
-XFFN vdd vss fb_up vref_f vbp vbn gn arm_snk fire_snk ffwd_snk
+XEAN vdd vss fb_up vref_f vbp snk_in ea
+XDRN vdd vss snk_in ff_snk gn vbp vbn fire_snk snk_active drive_snk
+XFFN vdd vss fb_up vref_f vbp vbn ff_snk arm_snk fire_snk ffwd_snk
 
 * output devices and clamps
 XOUT vdd vddp vss vssp out gp gn release src_active snk_active fire_src fire_snk

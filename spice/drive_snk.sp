@@ -1,19 +1,38 @@
 * Sink-side gate drive
 
-* The error amplifier's current enters a diode on gn that mirrors it to MN
-* at about 1:1000. The diode is a stack of three minimum-length devices, so
-* its short-channel behaviour follows MN's while gn stays near MN's own
+* The error amplifier's current and the feed-forward buffer's current enter
+* NMOS diodes that are folded through a PMOS mirror into gn, so that both
+* amplifiers' outputs stay near 0.4 V while gn rises to MN's 10 mA level.
+* The diode on gn is a stack of three minimum-length devices, so its
+* short-channel behaviour follows MN's while gn stays near MN's own
 * capacitance.
-.subckt drive_snk vdd vss gn vbp vbn active
+.subckt drive_snk vdd vss in drive gn vbp vbn fire active
+
+* linear path, diode and 1:1 mirror into the fold, stacks for low leakage
+XMD1 in in d1 vss sg13_lv_nmos w=1u l=0.13u
+XMD2 d1 in vss vss sg13_lv_nmos w=1u l=0.13u
+XMO1 fold in o1 vss sg13_lv_nmos w=1u l=0.13u
+XMO2 o1 in vss vss sg13_lv_nmos w=1u l=0.13u
+XMBI in vbn vss vss sg13_lv_nmos w=0.3u l=30u
+
+* feed-forward path, diode and 4:3 mirror into the fold
+XMDF drive drive vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMOF fold drive f1 vss sg13_lv_nmos w=3u l=0.5u ng=2
+XMSW f1 fire vss vss sg13_lv_nmos w=2u l=0.13u
+
+* PMOS fold 1:2 into gn, short for a fast pole at 0.1 mA
+XMPD fold fold vdd vdd sg13_lv_pmos w=3u l=0.3u
+XMPO gn fold vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2
+
+* Hold the fold at vdd, about 8 nA, against the NMOS mirrors' leakage.
+XMBF fold vbp vdd vdd sg13_lv_pmos w=0.3u l=20u
 
 * diode stack, 0.15/0.39 against MN's 80/0.13, 1:1040 at tt
-XMD1 gn gn s1 vss sg13_lv_nmos w=0.15u l=0.13u
-XMD2 s1 gn s2 vss sg13_lv_nmos w=0.15u l=0.13u
-XMD3 s2 gn vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMG1 gn gn s1 vss sg13_lv_nmos w=0.15u l=0.13u
+XMG2 s1 gn s2 vss sg13_lv_nmos w=0.15u l=0.13u
+XMG3 s2 gn vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* Bleed about 25 nA only. The amplifier must supply the bleed before MN
-* conducts, and 100 nA moved Vup up by about 8 mV. Inside the window the
-* amplifier itself pulls gn low, so leakage needs no larger bleed here.
+* bleed, about 25 nA
 XMB gn vbn vss vss sg13_lv_nmos w=0.5u l=10u
 
 * activity flag, a replica stack against a 60 nA pull-up

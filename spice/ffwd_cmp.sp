@@ -1,25 +1,24 @@
 * Feed-forward comparator
 
 * The output is high while g2 sits below g1 by more than the offset that the
-* width ratio of M1 to M2 sets (about 10 mV for 4:3 in weak inversion).
-.subckt ffwd_cmp vdd vss g1 g2 vbp out w1=2u tail=1u
+* finger ratio n1:n2 sets (about 11 mV for 4:3 in weak inversion at 27 C).
+.subckt ffwd_cmp vdd vss g1 g2 vbp out n1=4 n2=3
 
-* tail, one or two bias units
-XMT tail vbp vdd vdd sg13_lv_pmos w={tail} l=2u
+* tail, two bias units
+XMT tail vbp vdd vdd sg13_lv_pmos w=2u l=2u
 
-* input pair, small for a light bus load
-XM1 d1 g1 tail vdd sg13_lv_pmos w={w1} l=0.5u
-XM2 raw g2 tail vdd sg13_lv_pmos w=2u l=0.5u
+* input pair, 2 um2 fingers, 1.2 mV offset sigma for 4:3
+XM1 d1 g1 tail vdd sg13_lv_pmos w={2e-6*n1} l=1u ng={n1}
+XM2 raw g2 tail vdd sg13_lv_pmos w={2e-6*n2} l=1u ng={n2}
 
-* mirror load
-XM3 d1 d1 vss vss sg13_lv_nmos w=1u l=1u
-XM4 raw d1 vss vss sg13_lv_nmos w=1u l=1u
+* mirror load, 6 um2 each, small enough to keep its pole near 10 MHz
+XM3 d1 d1 vss vss sg13_lv_nmos w=2u l=3u
+XM4 raw d1 vss vss sg13_lv_nmos w=2u l=3u
 
 * Gain stage with an NMOS threshold near 0.35 V. The first stage swings only
-* up to its tail, about 0.7 V with the bus at 0.3 V, which an inverter's
-* 0.6 V threshold would meet slowly and without margin.
+* up to its tail, about 0.7 V with the bus at 0.3 V.
 XM5 mid raw vss vss sg13_lv_nmos w=1u l=0.5u
-XM6 mid vbp vdd vdd sg13_lv_pmos w=2u l=2u
+XM6 mid vbp vdd vdd sg13_lv_pmos w=1u l=2u
 
 * restore logic level
 XI1 out mid vdd vss sg13g2_inv_1

@@ -1,29 +1,36 @@
 * Sink-side feed-forward
 
-.subckt ffwd_snk vdd vss fb vref vbp vbn gn arm fire
+.subckt ffwd_snk vdd vss fb vref vbp vbn drive arm fire
 
 * recent level of the bus, 14 Mohm and 2 pF for about 28 us
 XRS fb slow vss rhigh w=0.5u l=4700u
 XCS slow vss cap_cmim w=36u l=36u
 
-* Precharge the recent level while disarmed, so that arming never fires.
-XIA arm_b arm vdd vss sg13g2_inv_1
-XMPC slow arm_b fb vss sg13_lv_nmos w=1u l=0.13u
+* Hold the recent level at the bus while disarmed or fired, so that neither
+* arming nor a release can fire the detector.
+XMPC slow pre fb vss sg13_lv_nmos w=1u l=0.13u
 
-* rise detector, bus 10 mV above its recent level
-XCA vdd vss fb slow vbp rise ffwd_cmp w1=2.66u tail=2u
+* rise detector, bus 11 mV above its recent level
+XCA vdd vss fb slow vbp rise ffwd_cmp n1=4 n2=3
 
-* window detector, bus above vref
-XCB vdd vss fb vref vbp above ffwd_cmp w1=2u
+* window comparator, bus 11 mV above vref
+XCB vdd vss fb vref vbp above ffwd_cmp n1=4 n2=3
 
-* fire only while armed, rising and outside the window
-XAF fire rise above arm vdd vss sg13g2_and3_1
-XIF fire_b fire vdd vss sg13g2_inv_1
+* latch, kick and release
+XL vdd vss rise above arm low_sense fire fire_b kick_b pre ffwd_logic
 
-* hold leg, 29 bias units for about 7.2 uA, which MN mirrors at about 1:1000
-* Feed the leg's gate through 200 kohm, because its channel charge changes
-* with every switching of the drain and would otherwise kick the shared vbp.
-XRG vbp gate vdd rhigh w=0.5u l=68u
-XML leg gate vdd vdd sg13_lv_pmos w=29u l=2u ng=6
-XMW gn fire_b leg vdd sg13_lv_pmos w=2u l=0.13u
+* buffer into the drive's feed-forward diode
+XB vdd vss fb vref vbp fire_b drive ffwd_buf
+
+* kick, twelve bias units for 3 uA, or about 5 mA at MN
+XRK vbp kick_gate vdd rhigh w=0.5u l=68u
+XMK kick_leg kick_gate vdd vdd sg13_lv_pmos w=12u l=2u ng=6
+XMKS drive kick_b kick_leg vdd sg13_lv_pmos w=2u l=0.13u
+
+* hold the diode at vss while idle
+XMZ drive fire_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* replica of the diode's current against 50 nA, about 0.1 mA at MN
+XMR low_sense drive vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+XMRP low_sense vbp vdd vdd sg13_lv_pmos w=0.5u l=5u
 .ends ffwd_snk
