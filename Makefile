@@ -2,10 +2,11 @@
 
 CORNER ?= tt
 CONFIG := signoff/ldo.toml
+CROSSINGS := crossings/crossings.toml
 BENCHES := iq window codes step_up step_down loop burst startup
 PYTHON ?= python3
 
-.PHONY: all netlists check unit signoff pending blocks demo $(BENCHES)
+.PHONY: all netlists check unit signoff pending blocks crossings rules demo $(BENCHES)
 
 all: netlists
 
@@ -41,9 +42,18 @@ pending:
 $(BENCHES): netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# Block testbenches, outside the sign-off
+# Block testbenches at one corner: make blocks CORNER=fast_hot_low_supply
 blocks: netlists
-	for bench in bias dac ctrl; do benches/blocks/run.sh $$bench $(CORNER) || exit 1; done
+	signoff sim $(CROSSINGS) bias dac ctrl --corner $(CORNER) -j 2
+
+# Shortest bench of each block at every corner and crossing, outside CI, then the table in doc/
+crossings: netlists
+	signoff run $(CROSSINGS) -j 2; status=$$?; \
+	$(PYTHON) tools/crossings_table.py $(CROSSINGS) build/signoff/crossings doc/crossings_table.rst && exit $$status
+
+# Latch-up tie reach and wide-metal spacing of the drawn core
+rules:
+	$(PYTHON) layout/rules.py build/layout/ldo_core.gds ldo_core
 
 # Main job: the burst profile at tt, code 8, with a plot of the rail and both devices
 demo: netlists

@@ -1,6 +1,5 @@
 Bias block bench
-.include corner.inc
-.include spice/bias.sp
+.include ../../spice/ldo.sp
 
 * ramp the supplies, the unit loads on their own copy of vdd
 VDD vdd 0 pwl(0 0 10u {vdd})
@@ -32,7 +31,6 @@ XCLN vbn vss cparasitic c=2p
 XCOK bias_ok vss cparasitic c=5f
 XCVR vref_ok vss cparasitic c=5f
 
-.options method=gear reltol=1e-4
 .control
 save vdd vbp vbn bias_ok vref_ok vref en_core i(VDD) i(VDP) i(VDN)
 
@@ -81,6 +79,12 @@ echo "vbp_off = $&m_vbp_off"
 echo "vbn_off = $&m_vbn_off"
 echo "bias_ok_off = $&m_ok_off"
 
+* count flags on the wrong side of half the supply
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+set half = "$&half"
+let wrong = (m_ok lt half) + (m_vok lt half) + (m_ok_off gt half)
+set flag_errors = "$&wrong"
+
 * hold vref at 0.20 V, then sweep it to 0.32 V before the disable
 alter VREF dc = 0.2
 alter @VSWP[pwl] = [ 0 0 50u 0 95u 0.12 ]
@@ -94,6 +98,8 @@ echo "vref_ok_low = $&m_vok_low"
 echo "vref_ok_low_max = $&m_vok_max"
 echo "bias_ok_low_vref = $&m_ok_low"
 echo "vref_trip_v = $&m_trip"
+let wrong = $flag_errors + (m_vok_max gt $half) + (m_ok_low lt $half)
+set flag_errors = "$&wrong"
 
 * float vref
 alter VREF dc = 0.3
@@ -104,6 +110,8 @@ meas tran m_vok_float find v(vref_ok) at=59u
 meas tran m_vfloat find v(vref) at=59u
 echo "vref_ok_float = $&m_vok_float"
 echo "vref_float_v = $&m_vfloat"
+let wrong = $flag_errors + (m_vok_float gt $half)
+set flag_errors = "$&wrong"
 
 * tie the enable to the supply during the ramp
 let vfinal = v(vdd)[length(v(vdd))-1]
@@ -122,5 +130,7 @@ echo "iunit_p_ramp_na = $&m_ip_ramp"
 echo "iunit_n_ramp_na = $&m_in_ramp"
 echo "bias_ok_ramp = $&m_ok_ramp"
 echo "vref_ok_ramp = $&m_vok_ramp"
+let wrong = $flag_errors + (m_ok_ramp lt $half) + (m_vok_ramp lt $half)
+echo "flag_errors = $&wrong"
 .endc
 .end

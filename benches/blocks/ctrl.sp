@@ -1,9 +1,5 @@
 ldo_ctrl logic testbench
-.include corner.inc
-.include sg13g2_stdcell.spice
-.include spice/ldo_ctrl.sp
-
-.options method=gear reltol=1e-4
+.include ../../spice/ldo.sp
 
 * Supply
 vsup vdd 0 {vdd}

@@ -1,12 +1,10 @@
 feedback divider block bench
-.include corner.inc
-.include spice/dac.sp
+.include ../../spice/ldo.sp
 
 .param code=0
 .param enable=1
 .param vset={0.40+0.02*code}
 .param vstep=0.02
-.option method=gear reltol=1e-4
 
 * supply and rail
 VDD vdd 0 {vdd}

@@ -1,0 +1,149 @@
+Corner crossings
+================
+
+The sign-off configuration judges the regulator at three corners, each of
+which moves the transistors, the passives and the supply together. The
+specification's ranges also allow corners where they move apart. Those
+crossings are run from their own configuration, ``crossings/crossings.toml``,
+which is kept outside ``signoff/`` so that CI does not run it. It holds the
+block testbenches of the bias reference, the feedback divider and the control
+logic, each with a few rows of its own, and the regulator's shortest bench,
+``window`` (about 10 s a run, against about 20 s for ``iq``), with the same
+deck and measurement as the sign-off.
+
+Corners
+-------
+
+The first three corners are the sign-off's. The crossings take the
+temperature and supply that are worst for the mechanism each one stresses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - res, cap, hbt
+     - Why
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+     - sign-off
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - wcs
+     - sign-off
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+     - sign-off
+   * - fast_hot_low_supply
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+     - fast and hot at the low supply, where the mirrors' leakage is largest
+       against the least headroom
+   * - slow_fast_passives
+     - ss
+     - 1.08 V
+     - -20 C
+     - bcs, bcs, wcs
+     - slow transistors with a low rhigh sheet and a small cmim, at the
+       least headroom
+   * - fast_slow_passives
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs, wcs, bcs
+     - fast transistors with a high rhigh sheet, so the bleeds are smallest
+       against the largest leakage
+
+The block rows run at all six corners, except the two that hold a block to
+its share of the quiescent budget, which is stated at tt. The regulator's
+rows run at the three crossings only, because the sign-off already holds the
+window to the same 20 mV at its own corners, with mismatch. Each crossing has
+its own window row, so that a crossing whose sweep finds no edge does not hide
+the figures of the others.
+
+Running the crossings
+---------------------
+
+Run every bench at every corner, then renew the tables below from the run
+(about 2.5 minutes on two cores)::
+
+    make crossings
+
+The target runs ``signoff run crossings/crossings.toml -j 2`` and then
+``tools/crossings_table.py``, which writes ``doc/crossings_table.rst`` from
+the run's ``spec/values.csv``, ``spec/table.md`` and ``report.json``. The
+target fails when the run does, after the tables have been written.
+
+Run the three block testbenches at one corner while you work::
+
+    make blocks CORNER=slow_fast_passives
+
+Note that ``--corner`` replaces each row's own corners, so the two budget
+rows are then judged at the corner you name as well.
+
+Results
+-------
+
+All figures come from the schematic netlists, with estimated wire loads, as
+committed. The Status column is the sign-off's verdict on the whole row over
+its corners.
+
+.. include:: crossings_table.rst
+
+Open items
+----------
+
+Nothing in the circuits was changed for the crossings. The rows below miss at
+a crossing and are open. Each stays in the configuration as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Crossing
+     - Result
+     - Cause
+   * - bias
+     - slow_fast_passives, fast_slow_passives
+     - Bias unit 413 nA (PMOS) and 392 nA (NMOS) at slow_fast_passives, 128
+       and 143 nA at fast_slow_passives, against 228 to 277 nA at the three
+       sign-off corners and a limit of 250 nA within 25 percent.
+     - The reference sets its current as a VGS across rhigh. At the sign-off
+       corners the MOS and rhigh corners move the current in opposite
+       directions, and at the crossings they add. Every tail, leg and bleed
+       that is fed from the bias follows.
+   * - regulator
+     - fast_slow_passives
+     - No window figure at either code. At the set point the regulator
+       sources a net 64 uA at code 0 and 86 uA at code 15. At code 15 it
+       sources more than 10 uA over the whole sweep, so the measurement
+       finds no source edge. At code 0 the source current stays near 18 uA
+       up to 46 mV above the set point, where the net current steps to
+       -95 uA, so both edges fall on one rail voltage and no sink edge is
+       found.
+     - MP conducts inside the window from the source mirror's leakage, as at
+       fast_hot, and here the bleed that must hold the mirror off is half its
+       tt value because the bias is.
+   * - regulator
+     - fast_hot_low_supply
+     - Vdown 46.6 mV (code 0) and 56.8 mV (code 15) above target. Vup is
+       within 10 mV.
+     - The same leakage moves the source edge up, as at fast_hot with the
+       high supply, so the low supply is not the cause.
+
+The divider and the control logic meet every row at all six corners. The bias
+reference's flags, its ``vref_ok`` threshold (0.238 to 0.277 V) and its
+start-up (at most 8.7 us) hold at every corner, and at slow_fast_passives the
+window lies within 8 mV of its targets at both codes.

@@ -61,7 +61,7 @@ The plot above is the `burst` bench at tt, code 8, on the schematic netlists (`s
 
 ## Running it
 
-The project needs the `signoff` command, ngspice, Yosys, Python 3 with NumPy (and pytest for the tests, Matplotlib for the plot) and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
+The project needs the `signoff` command, ngspice, Yosys, Python 3 with NumPy and the `klayout` module (and pytest for the tests, Matplotlib for the plot) and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
 
 Run the main job, the readout-burst profile at tt and code 8, with a plot of the rail and both device currents in `build/burst_tt.png`:
 
@@ -75,7 +75,19 @@ Run the tests (regenerate the netlists, the measurement tests, the whole sign-of
 make check
 ```
 
-While working, run one bench at one corner with `make BENCH CORNER=tt` (for example `make step_up CORNER=slow_cold`), and a block testbench with `make blocks CORNER=tt`.
+While working, run one bench at one corner with `make BENCH CORNER=tt` (for example `make step_up CORNER=slow_cold`), and the block testbenches of the bias, the divider and the control logic with `make blocks CORNER=tt`.
+
+Run each block's shortest bench at the three sign-off corners and at the crossings that the specification's ranges allow (about 2.5 minutes, outside CI). The results and the open items are in the crossings document under `doc/`, whose tables the same target renews:
+
+```
+make crossings
+```
+
+Measure the kit's latch-up rule LU.b and its wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) on the drawn core with the project's own script. It fails until `build/layout/ldo_core.gds` exists:
+
+```
+make rules
+```
 
 ## Layout of the sources
 
@@ -85,7 +97,10 @@ While working, run one bench at one corner with `make BENCH CORNER=tt` (for exam
 | `rtl/ldo_ctrl.sv` | control logic; `tools/ctrl_netlist.sh` synthesises it to `spice/ldo_ctrl.sp` |
 | `tools/gen_dac.py` | writes the divider netlist `spice/dac.sp` |
 | `benches/` | sign-off benches and `measure.py`, which turns their tables into figures |
-| `benches/blocks/` | block testbenches, run with `benches/blocks/run.sh BENCH CORNER` |
+| `benches/blocks/` | block testbenches of the bias, the divider and the control logic |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | measurement tests, and the burst profile under `tests/cases/` |
-| `doc/` | design review table and design failures |
+| `crossings/` | configuration of the block testbenches and the corner crossings, kept out of CI |
+| `layout/rules.py` | the project's own measure of LU.b and the wide-metal spacing rules |
+| `tools/crossings_table.py` | writes the crossings tables under `doc/` from a run |
+| `tests/` | measurement and rule-script tests, and the burst profile under `tests/cases/` |
+| `doc/` | design review table, design failures and corner crossings |
