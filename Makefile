@@ -30,8 +30,16 @@ check:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/, each with its wall time in the log
 signoff: netlists
-	signoff run $(CONFIG) -j $$(nproc)
+	@failed=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  start=$$(date +%s); \
+	  signoff run $$config -j $$(nproc) || failed=1; \
+	  echo "$$config: wall time $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "signoff/pending:"

@@ -4,6 +4,7 @@ Readout-burst profile through the whole regulator
 .include supply.inc
 .include rail.inc
 XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
+.options method=gear maxord=2 trtol=1 nodedamping=1
 
 * burst profile at 5 mA
 .include ../tests/cases/readout_burst.inc
@@ -15,12 +16,8 @@ set wr_singlescale
 set wr_vecnames
 
 * measure both edges
-dc Vsw -0.06 0.06 0.5m
-let rail_v = v(out)
-let reg_a = i(Vsw)
-wrdata edges.txt rail_v reg_a
-meas dc sw_dn find v(sw) when i(Vsw)=10u fall=1
-meas dc sw_up find v(sw) when i(Vsw)=-10u fall=1
+set table = edges
+.include edges.inc
 
 * start on the source edge with a standing draw of 10 uA, and run the profile
 alter Vsw dc = $&sw_dn

@@ -23,18 +23,39 @@ Cout out 0 10n
 Idraw out 0 {iout_ma*1m}
 Ipush 0 out 0
 
+* Hold the rail through 1 kH. At DC the source sets the rail, and with it the
+* device current, so that no operating point has to cross the dead zone. The
+* choke resonates with the rail capacitor near 50 Hz and leaves the loop
+* free above.
+Vhold hold 0 {0.4+0.02*code}
+Lhold hold out 1k
+
 .control
 set wr_singlescale
 set wr_vecnames
-
-* source loop, current drawn from the rail
 let iset = @Idraw[dc]
+let vset = @Vhold[dc]
+
+* source loop: find the held rail at which MP carries the drawn current
+let lo = vset - 0.3
+dc Vhold $&lo $&vset 2m
+meas dc hold_coarse find v(hold) when i(Vmp)=$&iset fall=last
+let lo = hold_coarse - 2m
+let hi = hold_coarse + 2m
+dc Vhold $&lo $&hi 0.2m
+meas dc hold_src find v(hold) when i(Vmp)=$&iset fall=last
+
+* release the rail there and break the loop at fb_dn
+alter Vhold dc = $&hold_src
 op
+let vdd_v = v(vdd)
 let mp_a = i(Vmp)
 let mn_a = i(Vmn)
 let fire_v = v(xcore.fire_src)
-wrdata src_op.txt iset mp_a mn_a fire_v
-ac dec 40 1k 100meg
+let bus_v = v(fb_dn)
+let vref_v = v(vref)
+wrdata src_op.txt iset vdd_v mp_a mn_a fire_v bus_v vref_v
+ac dec 40 200 100meg
 let loop_re = real(-v(dn_dac)/v(fb_dn))
 let loop_im = imag(-v(dn_dac)/v(fb_dn))
 wrdata src_ac.txt loop_re loop_im
@@ -44,12 +65,25 @@ alter Ipush dc = $&iset
 alter Idraw dc = 0
 alter Vinj_dn ac = 0
 alter Vinj_up ac = 1
+let hi = vset + 0.3
+dc Vhold $&vset $&hi 2m
+meas dc hold_coarse find v(hold) when i(Vmn)=$&iset rise=1
+let lo = hold_coarse - 2m
+let hi = hold_coarse + 2m
+dc Vhold $&lo $&hi 0.2m
+meas dc hold_snk find v(hold) when i(Vmn)=$&iset rise=1
+
+* release the rail there and break the loop at fb_up
+alter Vhold dc = $&hold_snk
 op
+let vdd_v = v(vdd)
 let mp_a = i(Vmp)
 let mn_a = i(Vmn)
 let fire_v = v(xcore.fire_snk)
-wrdata snk_op.txt iset mp_a mn_a fire_v
-ac dec 40 1k 100meg
+let bus_v = v(fb_up)
+let vref_v = v(vref)
+wrdata snk_op.txt iset vdd_v mp_a mn_a fire_v bus_v vref_v
+ac dec 40 200 100meg
 let loop_re = real(-v(up_dac)/v(fb_up))
 let loop_im = imag(-v(up_dac)/v(fb_up))
 wrdata snk_ac.txt loop_re loop_im

@@ -12,15 +12,21 @@ import sys
 
 import numpy as np
 
-EDGE_A = 10e-6            # net current that marks a window edge
 CONDUCT_A = 10e-6         # a device conducts above this
 INSIDE_MARGIN_V = 5e-3    # the rail counts as inside the window this far in
+STATIC_SETTLE_S = 200e-9  # detectors are judged this long after arming
+RIPPLE_TURN_V = 0.5e-3    # the rail has passed its first extreme once back by this
+STEP_START_S = 2e-6       # load edge of the step decks
 READY_BAND = 0.10         # start-up settles within 10 percent
 CORE_IDLE_A = 6.0e-6      # design idle current of the core, supply side
 CORE_IDLE_BAND = 0.25
 ENABLE_TIME_S = 12e-6     # enable edge of the start-up deck
 IQ_WINDOW_S = 15e-6       # idle current averaged over the end of the run
 LOOP_CURRENT_BAND = 0.05
+TAIL_SHARE_MAX = 0.60     # largest share of its tail that an OTA may carry
+SLOPE_FACTOR = 1.3        # weak-inversion slope of the OTA's input pair
+LOW_PHASE_DEG = 30.0      # loop gain's phase limit at the lowest frequency
+BOLTZMANN_OVER_Q = 8.617333e-5
 
 
 class MeasureError(Exception):
@@ -60,39 +66,154 @@ def column(table, name):
     raise MeasureError(f"no column {name} in table ({', '.join(table)})")
 
 
-def crossing(x, y, level, falling):
-    """First x where y crosses level in the given direction, interpolated."""
-    for index in range(len(x) - 1):
-        y0, y1 = y[index], y[index + 1]
-        if falling and y0 >= level > y1 or not falling and y0 <= level < y1:
-            return x[index] + (level - y0) * (x[index + 1] - x[index]) / (y1 - y0)
-    return None
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise MeasureError(f"{name} is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {value!r}")
 
 
-def window_edges(rail_v, reg_a):
-    """Rail voltages where the regulator sources and sinks 10 uA net."""
-    order = np.argsort(rail_v)
-    rail_v, reg_a = rail_v[order], reg_a[order]
-    vdown = crossing(rail_v, reg_a, EDGE_A, falling=True)
-    if vdown is None:
-        raise MeasureError("no source edge in the sweep")
-    beyond = rail_v > vdown
-    vup = crossing(rail_v[beyond], reg_a[beyond], -EDGE_A, falling=True)
-    if vup is None:
-        raise MeasureError("no sink edge in the sweep")
+def interpolate(x0, x1, y0, y1, level):
+    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+
+
+def highest_above(x, y, level):
+    """Highest x at which y exceeds level, interpolated toward the next point.
+
+    x must ascend. The level must be crossed inside the sweep."""
+    above = np.nonzero(y > level)[0]
+    if len(above) == 0:
+        raise MeasureError(f"never above {level:g} in the sweep")
+    index = above[-1]
+    if index == len(x) - 1:
+        raise MeasureError(f"still above {level:g} at the top of the sweep")
+    return interpolate(x[index], x[index + 1], y[index], y[index + 1], level)
+
+
+def lowest_above(x, y, level):
+    """Lowest x at which y exceeds level, interpolated toward the previous point."""
+    above = np.nonzero(y > level)[0]
+    if len(above) == 0:
+        raise MeasureError(f"never above {level:g} in the sweep")
+    index = above[0]
+    if index == 0:
+        raise MeasureError(f"already above {level:g} at the bottom of the sweep")
+    return interpolate(x[index - 1], x[index], y[index - 1], y[index], level)
+
+
+# Window sweeps
+
+def read_sweep(folder, name="edges"):
+    """Read a rail sweep, ordered by rail voltage."""
+    table = read_table(os.path.join(folder, f"{name}.txt"))
+    order = np.argsort(column(table, "rail_v"), kind="stable")
+    return {key: values[order] for key, values in table.items()}
+
+
+def set_point(sweep):
+    vset = column(sweep, "vset_v")
+    if np.ptp(vset) > 1e-9:
+        raise MeasureError("set point changes within the sweep")
+    return vset[0]
+
+
+def device_edges(rail, source_a, sink_a):
+    """Vdown, the highest rail at which MP conducts, and Vup, the lowest at which MN does."""
+    vdown = highest_above(rail, source_a, CONDUCT_A)
+    vup = lowest_above(rail, sink_a, CONDUCT_A)
     return vdown, vup
 
 
-def edges_from(path):
-    table = read_table(path)
-    return window_edges(column(table, "rail_v"), column(table, "reg_a"))
+def sweep_edges(sweep):
+    return device_edges(column(sweep, "rail_v"), column(sweep, "mp_a"), column(sweep, "mn_a"))
+
+
+def inside_current(rail, source_a, sink_a, vdown, vup):
+    """Largest current of either device with the rail inside the measured window."""
+    inside = (rail > vdown + INSIDE_MARGIN_V) & (rail < vup - INSIDE_MARGIN_V)
+    if not np.any(inside):
+        raise MeasureError(f"no sweep point inside the window {vdown:.4f} to {vup:.4f} V")
+    return float(max(np.max(source_a[inside]), np.max(sink_a[inside])))
+
+
+def comparator_trips(sweep):
+    """Rail voltages where the source side's below and the sink side's above flags trip.
+
+    A flag that stays low over the whole outer part of the sweep trips beyond
+    it, and the end of the sweep is taken, which understates its margin."""
+    rail = column(sweep, "rail_v")
+    half = np.mean(column(sweep, "vdd_v")) / 2
+    below = column(sweep, "below_v")
+    above = column(sweep, "above_v")
+    below_trip = highest_above(rail, below, half) if np.any(below > half) else rail[0]
+    above_trip = lowest_above(rail, above, half) if np.any(above > half) else rail[-1]
+    return below_trip, above_trip
+
+
+def static_fires(table):
+    """Number of detectors that fire with the bus static, once the paths are armed."""
+    time = column(table, "time")
+    half = np.mean(column(table, "vdd_v")) / 2
+    release = column(table, "release_v") > half
+    if not np.any(release):
+        raise MeasureError("the paths never armed")
+    armed = time >= time[np.argmax(release)] + STATIC_SETTLE_S
+    if not np.all(release[armed]) or np.count_nonzero(armed) < 2:
+        raise MeasureError("the paths did not stay armed")
+    return sum(int(np.any(column(table, name)[armed] > half)) for name in ("fall_v", "rise_v"))
+
+
+# Transients
+
+def rising_edges(logic, half):
+    """Number of times a logic signal goes high, counting a signal high from the start."""
+    high = logic > half
+    return int(high[0]) + int(np.count_nonzero(high[1:] & ~high[:-1]))
+
+
+def hold_ripple(rail, active, recovers_upward):
+    """Rail ripple while a path holds, after the rail's first extreme.
+
+    The path holds from its first firing to its last release. Once the rail
+    has turned back from its first extreme, a recovery should be monotonic,
+    so the ripple is the largest move against the recovery's direction."""
+    held = np.nonzero(active)[0]
+    if len(held) == 0:
+        return 0.0
+    rail = rail[held[0]:held[-1] + 1]
+    if not recovers_upward:
+        rail = -rail
+    extreme = np.minimum.accumulate(rail)
+    turned = np.nonzero(rail - extreme > RIPPLE_TURN_V)[0]
+    if len(turned) == 0:
+        return 0.0
+    rail = rail[turned[0]:]
+    return float(np.max(np.maximum.accumulate(rail) - rail))
+
+
+def step_figures(table, start=STEP_START_S):
+    """Firings of each path and the worse hold ripple over one load edge."""
+    time = column(table, "time")
+    if time[-1] <= start:
+        raise MeasureError(f"run ends before the load edge at {start} s")
+    half = np.mean(column(table, "vdd_v")) / 2
+    rail = column(table, "v(out)")
+    source = column(table, "fire_src_v")
+    sink = column(table, "fire_snk_v")
+    fires = {"src": rising_edges(source, half), "snk": rising_edges(sink, half)}
+    ripple = max(hold_ripple(rail, source > half, recovers_upward=True),
+                 hold_ripple(rail, sink > half, recovers_upward=False))
+    return fires, ripple
 
 
 def after(table, start):
     time = column(table, "time")
     keep = time >= start
-    if not np.any(keep):
-        raise MeasureError(f"no samples after {start} s")
+    if not np.any(keep) or np.all(keep):
+        raise MeasureError(f"no samples both sides of {start} s")
     return keep
 
 
@@ -142,6 +263,18 @@ def settle_time(time, value, start, band):
     return time[last + 1] - start, final
 
 
+def idle_current(supply_a, source_a, sink_a, rail_a):
+    """Idle current with each device's own current added in full.
+
+    The supply feeds the core and MP, and the rail feeds the divider and MN
+    less what MP returns, so MP's current would cancel in a plain sum."""
+    core = supply_a - source_a
+    divider = rail_a - sink_a + source_a
+    return core + divider + np.abs(source_a) + np.abs(sink_a)
+
+
+# Linear loops
+
 def phase_margin(frequency, loop):
     """Phase margin at the first unity crossing of a complex loop gain."""
     magnitude = np.abs(loop)
@@ -154,6 +287,46 @@ def phase_margin(frequency, loop):
             crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
             return 180.0 + crossing_phase, 10 ** (x0 + share * (x1 - x0))
     raise MeasureError("loop gain never crosses unity")
+
+
+def tail_share(bus_error, temp_c):
+    """Share of its tail that a five-transistor OTA delivers at a given input.
+
+    The pair is taken in weak inversion. Its slope factor was set so that the
+    sink side at tt, 1 mA, reads the share that MN's 1:1040 mirror implies."""
+    thermal = BOLTZMANN_OVER_Q * (temp_c + 273.15)
+    return math.tanh(bus_error / (2 * SLOPE_FACTOR * thermal))
+
+
+def loop_side(folder, side, current_name, temp_c):
+    """Phase margin of one loop after checking its operating point."""
+    operating = read_table(os.path.join(folder, f"{side}_op.txt"))
+    target = column(operating, "iset")[0]
+    device = column(operating, current_name)[0]
+    half = column(operating, "vdd_v")[0] / 2
+    if abs(device - target) > LOOP_CURRENT_BAND * target:
+        raise MeasureError(f"{side} loop: device at {device * 1e3:.4f} mA, "
+                           f"set {target * 1e3:.4f} mA")
+    if column(operating, "fire_v")[0] > half:
+        raise MeasureError(f"{side} loop: feed-forward conducts")
+
+    # OTA's share of its tail from the bus error
+    error = column(operating, "bus_v")[0] - column(operating, "vref_v")[0]
+    if side == "src":
+        error = -error
+    share = tail_share(error, temp_c)
+    if share > TAIL_SHARE_MAX:
+        raise MeasureError(f"{side} loop: OTA at {share:.0%} of its tail "
+                           f"(bus error {error * 1e3:.1f} mV)")
+
+    # loop gain
+    table = read_table(os.path.join(folder, f"{side}_ac.txt"))
+    loop = column(table, "loop_re") + 1j * column(table, "loop_im")
+    low_phase = math.degrees(np.angle(loop[0]))
+    if abs(low_phase) > LOW_PHASE_DEG:
+        raise MeasureError(f"{side} loop: phase {low_phase:.1f} deg at the lowest frequency")
+    margin, _ = phase_margin(column(table, "frequency"), loop)
+    return margin, share, error
 
 
 def code_steps(edges_by_code):
@@ -176,58 +349,85 @@ def emit(name, value):
 
 def bench_iq(folder):
     table = read_table(os.path.join(folder, "iq.txt"))
-    keep = after(table, column(table, "time")[-1] - IQ_WINDOW_S)
-    total = column(table, "supply_a")[keep] + column(table, "rail_a")[keep]
+    keep = column(table, "time") >= column(table, "time")[-1] - IQ_WINDOW_S
+    total = idle_current(column(table, "supply_a")[keep], column(table, "mp_a")[keep],
+                         column(table, "mn_a")[keep], column(table, "rail_a")[keep])
     emit("iq_ua", np.mean(total) * 1e6)
+    emit("mp_ua", np.mean(column(table, "mp_a")[keep]) * 1e6)
+    emit("mn_ua", np.mean(column(table, "mn_a")[keep]) * 1e6)
 
 
 def bench_window(folder):
-    code = int(os.environ.get("SIGNOFF_CODE", "8"))
-    vdown, vup = edges_from(os.path.join(folder, "window.txt"))
-    vset = 0.4 + 0.02 * code
+    sweep = read_sweep(folder)
+    vset = set_point(sweep)
+    vdown, vup = sweep_edges(sweep)
+    inside = inside_current(column(sweep, "rail_v"), column(sweep, "mp_a"),
+                            column(sweep, "mn_a"), vdown, vup)
+    below, above = comparator_trips(sweep)
+    fires = static_fires(read_table(os.path.join(folder, "static.txt")))
     emit("vdown_error_mv", (vdown - (vset - 0.025)) * 1e3)
     emit("vup_error_mv", (vup - (vset + 0.025)) * 1e3)
+    emit("inside_ua", inside * 1e6)
+    emit("below_trip_mv", (below - vset) * 1e3)
+    emit("above_trip_mv", (above - vset) * 1e3)
+    emit("below_margin_mv", (vdown - below) * 1e3)
+    emit("above_margin_mv", (above - vup) * 1e3)
+    emit("static_fires", fires)
 
 
 def bench_codes(folder):
-    edges = {code: edges_from(os.path.join(folder, f"codes_{code}.txt"))
-             for code in range(16)}
+    edges = {}
+    for code in range(16):
+        sweep = read_sweep(folder, f"codes_{code}")
+        vset = set_point(sweep)
+        if abs(vset - (0.4 + 0.02 * code)) > 1e-6:
+            raise MeasureError(f"table of code {code} holds set point {vset:.4f} V")
+        edges[code] = sweep_edges(sweep)
     smallest, largest = code_steps(edges)
     emit("step_min_mv", smallest * 1e3)
     emit("step_max_mv", largest * 1e3)
 
 
-def step_run(folder, name, start=2e-6):
-    table = read_table(os.path.join(folder, name))
-    keep = after(table, start)
-    return table, keep
-
-
 def bench_step_up(folder):
-    vdown, vup = edges_from(os.path.join(folder, "edges.txt"))
+    vdown, vup = sweep_edges(read_sweep(folder))
     for label, name in (("", "step_5ma.txt"), ("_1ma", "step_1ma.txt")):
-        table, keep = step_run(folder, name)
+        table = read_table(os.path.join(folder, name))
+        keep = after(table, STEP_START_S)
         rail = column(table, "v(out)")
+        fires, ripple = step_figures(table)
         emit(f"undershoot{label}_mv", undershoot(rail[keep], vdown) * 1e3)
         emit(f"rebound{label}_mv", overshoot(rail[keep], vup) * 1e3)
         emit(f"start{label}_mv", (rail[~keep][-1] - vdown) * 1e3)
+        emit(f"fires_src{label}", fires["src"])
+        emit(f"fires_snk{label}", fires["snk"])
+        emit(f"fires{label}", fires["src"] + fires["snk"])
+        emit(f"ripple{label}_mv", ripple * 1e3)
 
 
 def bench_step_down(folder):
-    vdown, vup = edges_from(os.path.join(folder, "edges.txt"))
-    worst = -math.inf
-    for label, name in (("dn", "from_dn.txt"), ("up", "from_up.txt")):
-        table, keep = step_run(folder, name)
+    vdown, vup = sweep_edges(read_sweep(folder))
+    worst, most, roughest = -math.inf, 0, 0.0
+    for label, name, edge in (("dn", "from_dn.txt", vdown), ("up", "from_up.txt", vup)):
+        table = read_table(os.path.join(folder, name))
+        keep = after(table, STEP_START_S)
         rail = column(table, "v(out)")
         value = overshoot(rail[keep], vup)
+        fires, ripple = step_figures(table)
         emit(f"overshoot_from_{label}_mv", value * 1e3)
-        emit(f"start_from_{label}_mv", (rail[~keep][-1] - (vdown if label == "dn" else vup)) * 1e3)
+        emit(f"start_from_{label}_mv", (rail[~keep][-1] - edge) * 1e3)
+        emit(f"fires_src_from_{label}", fires["src"])
+        emit(f"fires_snk_from_{label}", fires["snk"])
+        emit(f"ripple_from_{label}_mv", ripple * 1e3)
         worst = max(worst, value)
+        most = max(most, fires["src"] + fires["snk"])
+        roughest = max(roughest, ripple)
     emit("overshoot_mv", worst * 1e3)
+    emit("fires", most)
+    emit("ripple_mv", roughest * 1e3)
 
 
 def bench_burst(folder):
-    vdown, vup = edges_from(os.path.join(folder, "edges.txt"))
+    vdown, vup = sweep_edges(read_sweep(folder))
     table = read_table(os.path.join(folder, "burst.txt"))
     time = column(table, "time")
     rail = column(table, "v(out)")
@@ -239,7 +439,7 @@ def bench_burst(folder):
 
 
 def bench_startup(folder):
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    vdd = environment("SIGNOFF_VDD")
     table = read_table(os.path.join(folder, "startup.txt"))
     time = column(table, "time")
     release = column(table, "v(xdut.release)")
@@ -259,30 +459,15 @@ def bench_startup(folder):
     emit("low_vref_release_v", np.max(column(low, "v(xdut.release)")))
 
 
-def loop_side(folder, side, current_name):
-    operating = read_table(os.path.join(folder, f"{side}_op.txt"))
-    target = column(operating, "iset")[0]
-    device = column(operating, current_name)[0]
-    fire = column(operating, "fire_v")[0]
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    if abs(device - target) > LOOP_CURRENT_BAND * target:
-        print(f"{side} loop: device at {device * 1e3:.4f} mA, set {target * 1e3:.4f} mA",
-              file=sys.stderr)
-        return None
-    if fire > vdd / 2:
-        print(f"{side} loop: feed-forward conducts", file=sys.stderr)
-        return None
-    table = read_table(os.path.join(folder, f"{side}_ac.txt"))
-    loop = column(table, "loop_re") + 1j * column(table, "loop_im")
-    margin, _ = phase_margin(column(table, "frequency"), loop)
-    return margin
-
-
 def bench_loop(folder):
-    for side, current_name in (("src", "mp_a"), ("snk", "mn_a")):
-        margin = loop_side(folder, side, current_name)
-        if margin is not None:
-            emit("pm_deg", margin)
+    temp_c = environment("SIGNOFF_TEMP")
+    results = [loop_side(folder, side, current_name, temp_c)
+               for side, current_name in (("src", "mp_a"), ("snk", "mn_a"))]
+    for (margin, share, error), side in zip(results, ("src", "snk")):
+        emit(f"tail_share_{side}", share)
+        emit(f"bus_error_{side}_mv", error * 1e3)
+    for margin, _, _ in results:
+        emit("pm_deg", margin)
 
 
 BENCHES = {

@@ -1,12 +1,19 @@
 * Bench rail, load and buck
 
-* Force the rail through 1 ohm for the edge sweeps (sweep Vsw around the
-* set point). A transient starts forced, so that its operating point is well
+* Force the rail through 1 mohm for the edge sweeps. At 1 mohm a device's
+* 20 mA moves the rail by 20 uV, so a path that switches at its comparator's
+* trip cannot push the rail back across it and every sweep point has a DC
+* solution. A transient starts forced, so that its operating point is well
 * posed, and the force fades out over 100 ns from trelease.
+
+* Vsw steps through a grid of rail offsets from the set point, 0.5 mV apart
+* from 10 to 45 mV either side and 5 mV apart elsewhere within 100 mV, so that
+* the points gather where the edges and the vref comparators lie.
 Vsw sw 0 0
-Vforce force sw {0.4+0.02*code}
+Boffset offset 0 V=pwl(v(sw), -83,-100m, -72,-45m, -2,-10m, 2,10m, 72,45m, 83,100m)
+Vforce force offset {0.4+0.02*code}
 Vgforce gforce 0 PWL(0 1 {trelease} 1 {trelease+100n} 0)
-Bforce force out I=v(force,out)*v(gforce)
+Bforce force out I=1000*v(force,out)*v(gforce)
 
 * rail capacitor
 Cout out 0 10n

@@ -4,6 +4,7 @@ Load step 5 to 0 mA from each edge of the window
 .include supply.inc
 .include rail.inc
 XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
+.options method=gear maxord=2 trtol=1 nodedamping=1
 
 * load release, 100 ns edge
 Vshape shape 0 PWL(0 1 2u 1 2.1u 0)
@@ -15,29 +16,31 @@ set wr_singlescale
 set wr_vecnames
 
 * measure both edges
-dc Vsw -0.06 0.06 0.5m
-let rail_v = v(out)
-let reg_a = i(Vsw)
-wrdata edges.txt rail_v reg_a
-meas dc sw_dn find v(sw) when i(Vsw)=10u fall=1
-meas dc sw_up find v(sw) when i(Vsw)=-10u fall=1
+set table = edges
+.include edges.inc
 set sink_edge = $&sw_up
 
 * start on the source edge, where the buck falls 10 uA short of the load
 alter Vsw dc = $&sw_dn
 alter Vextra dc = -10u
-save v(out) i(Vmp) i(Vmn)
-tran 5n 10u 0 50n
+save v(out) v(vdd) i(Vmp) i(Vmn) v(xdut.xcore.fire_src) v(xdut.xcore.fire_snk)
+tran 5n 12u 0 50n
+let vdd_v = v(vdd)
 let mp_a = i(Vmp)
 let mn_a = i(Vmn)
-wrdata from_dn.txt v(out) mp_a mn_a
+let fire_src_v = v(xdut.xcore.fire_src)
+let fire_snk_v = v(xdut.xcore.fire_snk)
+wrdata from_dn.txt v(out) vdd_v mp_a mn_a fire_src_v fire_snk_v
 
 * start on the sink edge, where the buck exceeds the load by 10 uA
 alter Vsw dc = $sink_edge
 alter Vextra dc = 10u
-tran 5n 10u 0 50n
+tran 5n 12u 0 50n
+let vdd_v = v(vdd)
 let mp_a = i(Vmp)
 let mn_a = i(Vmn)
-wrdata from_up.txt v(out) mp_a mn_a
+let fire_src_v = v(xdut.xcore.fire_src)
+let fire_snk_v = v(xdut.xcore.fire_snk)
+wrdata from_up.txt v(out) vdd_v mp_a mn_a fire_src_v fire_snk_v
 .endc
 .end

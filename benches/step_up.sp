@@ -4,6 +4,7 @@ Load step 0 to 5 mA from the rail settled on its source edge
 .include supply.inc
 .include rail.inc
 XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
+.options method=gear maxord=2 trtol=1 nodedamping=1
 
 * load step, 100 ns edge
 Vshape shape 0 PWL(0 0 2u 0 2.1u 1)
@@ -15,27 +16,29 @@ set wr_singlescale
 set wr_vecnames
 
 * measure both edges
-dc Vsw -0.06 0.06 0.5m
-let rail_v = v(out)
-let reg_a = i(Vsw)
-wrdata edges.txt rail_v reg_a
-meas dc sw_dn find v(sw) when i(Vsw)=10u fall=1
-meas dc sw_up find v(sw) when i(Vsw)=-10u fall=1
+set table = edges
+.include edges.inc
 
 * start on the source edge, where the buck falls 10 uA short of the load
 alter Vsw dc = $&sw_dn
 alter Vextra dc = -10u
-save v(out) i(Vmp) i(Vmn)
-tran 5n 10u 0 50n
+save v(out) v(vdd) i(Vmp) i(Vmn) v(xdut.xcore.fire_src) v(xdut.xcore.fire_snk)
+tran 5n 12u 0 50n
+let vdd_v = v(vdd)
 let mp_a = i(Vmp)
 let mn_a = i(Vmn)
-wrdata step_5ma.txt v(out) mp_a mn_a
+let fire_src_v = v(xdut.xcore.fire_src)
+let fire_snk_v = v(xdut.xcore.fire_snk)
+wrdata step_5ma.txt v(out) vdd_v mp_a mn_a fire_src_v fire_snk_v
 
 * repeat with a 1 mA step
 alter Vamp dc = 1m
-tran 5n 10u 0 50n
+tran 5n 12u 0 50n
+let vdd_v = v(vdd)
 let mp_a = i(Vmp)
 let mn_a = i(Vmn)
-wrdata step_1ma.txt v(out) mp_a mn_a
+let fire_src_v = v(xdut.xcore.fire_src)
+let fire_snk_v = v(xdut.xcore.fire_snk)
+wrdata step_1ma.txt v(out) vdd_v mp_a mn_a fire_src_v fire_snk_v
 .endc
 .end

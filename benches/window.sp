@@ -9,9 +9,19 @@ XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
 .control
 set wr_singlescale
 set wr_vecnames
-dc Vsw -0.06 0.06 0.5m
-let rail_v = v(out)
-let reg_a = i(Vsw)
-wrdata window.txt rail_v reg_a
+
+* sweep both edges and both vref comparators
+set table = edges
+.include edges.inc
+
+* hold the rail at the set point and watch both detectors once armed
+alter Vsw dc = 0
+save v(vdd) v(xdut.release) v(xdut.xcore.xffp.fall) v(xdut.xcore.xffn.rise)
+tran 20n 1u
+let vdd_v = v(vdd)
+let release_v = v(xdut.release)
+let fall_v = v(xdut.xcore.xffp.fall)
+let rise_v = v(xdut.xcore.xffn.rise)
+wrdata static.txt vdd_v release_v fall_v rise_v
 .endc
 .end

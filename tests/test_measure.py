@@ -20,44 +20,279 @@ def write_table(path, columns):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
-def window_sweep(vdown, vup, slope=1e-3 / 1e-3):
-    """Net regulator current of a window: sourcing below, sinking above."""
-    step = 0.25e-3
-    rail = vdown - 0.06 + step * np.arange(round((vup - vdown + 0.12) / step) + 1)
-    current = np.where(rail < vdown, (vdown - rail) * slope + 10e-6, 0.0)
-    current = np.where(rail > vup, -(rail - vup) * slope - 10e-6, current)
-    inside = (rail >= vdown) & (rail <= vup)
-    current[inside] = 10e-6 - 20e-6 * (rail[inside] - vdown) / (vup - vdown)
-    return rail, current
+def device_currents(rail, vdown, vup, slope=2e-3):
+    """Each device's own current, 10 uA at its edge and e-fold per slope volts."""
+    source = 10e-6 * np.exp((vdown - rail) / slope)
+    sink = 10e-6 * np.exp((rail - vup) / slope)
+    return np.minimum(source, 20e-3), np.minimum(sink, 20e-3)
 
 
-# Window edges
+def window_sweep(vset, vdown, vup, below=None, above=None, vdd=1.2):
+    """A rail sweep as edges.inc writes it, on its 0.5 mV and 5 mV grid."""
+    offset = np.interp(np.arange(-83, 84), [-83, -72, -2, 2, 72, 83],
+                       [-100e-3, -45e-3, -10e-3, 10e-3, 45e-3, 100e-3])
+    rail = vset + offset
+    source, sink = device_currents(rail, vdown, vup)
+    below = vdown - 5e-3 if below is None else below
+    above = vup + 5e-3 if above is None else above
+    return {"v-sweep": np.arange(-83, 84), "rail_v": rail, "vset_v": np.full_like(rail, vset),
+            "vdd_v": np.full_like(rail, vdd), "mp_a": source, "mn_a": sink,
+            "below_v": np.where(rail < below, vdd, 0.0),
+            "above_v": np.where(rail > above, vdd, 0.0)}
+
+
+def static_run(fall_at=None, rise_at=None, release_at=50e-9, vdd=1.2):
+    time = np.linspace(0, 1e-6, 501)
+    fall = np.zeros_like(time) if fall_at is None else np.where(time >= fall_at, vdd, 0.0)
+    rise = np.zeros_like(time) if rise_at is None else np.where(time >= rise_at, vdd, 0.0)
+    return {"time": time, "vdd_v": np.full_like(time, vdd),
+            "release_v": np.where(time >= release_at, vdd, 0.0), "fall_v": fall, "rise_v": rise}
+
+
+# Window edges from each device's own current
 
 def test_edges_known_answer():
-    rail, current = window_sweep(0.535, 0.585)
-    vdown, vup = measure.window_edges(rail, current)
-    assert vdown == pytest.approx(0.535, abs=1e-5)
-    assert vup == pytest.approx(0.585, abs=1e-5)
+    sweep = window_sweep(0.56, 0.5372, 0.5841)
+    vdown, vup = measure.sweep_edges(sweep)
+    assert vdown == pytest.approx(0.5372, abs=0.05e-3)
+    assert vup == pytest.approx(0.5841, abs=0.05e-3)
 
 
-def test_edges_independent_of_sweep_order():
-    rail, current = window_sweep(0.375, 0.425)
-    forward = measure.window_edges(rail, current)
-    backward = measure.window_edges(rail[::-1], current[::-1])
-    assert forward == pytest.approx(backward)
+def test_edges_independent_of_sweep_order(tmp_path):
+    sweep = window_sweep(0.40, 0.378, 0.421)
+    write_table(tmp_path / "edges.txt", {name: values[::-1] for name, values in sweep.items()})
+    backward = measure.sweep_edges(measure.read_sweep(str(tmp_path)))
+    assert backward == pytest.approx(measure.sweep_edges(sweep))
 
 
-def test_edges_reject_swapped_sign():
-    rail, current = window_sweep(0.535, 0.585)
+def test_edges_reject_swapped_devices():
+    sweep = window_sweep(0.56, 0.535, 0.585)
+    sweep["mp_a"], sweep["mn_a"] = sweep["mn_a"], sweep["mp_a"]
     with pytest.raises(measure.MeasureError):
-        measure.window_edges(rail, -current)
+        measure.sweep_edges(sweep)
 
 
 def test_edges_reject_missing_sink_edge():
-    rail = np.linspace(0.5, 0.6, 101)
-    current = np.where(rail < 0.535, 1e-3, 0.0)
+    sweep = window_sweep(0.56, 0.535, 0.585)
+    sweep["mn_a"] = np.zeros_like(sweep["mn_a"])
     with pytest.raises(measure.MeasureError):
-        measure.window_edges(rail, current)
+        measure.sweep_edges(sweep)
+
+
+def test_edges_see_a_device_conducting_inside_the_window():
+    # MP leaks 71 uA up to 15 mV above Vset and MN sinks the same from 5 mV
+    # below Vset, so the net current at out is zero while both conduct.
+    sweep = window_sweep(0.40, 0.375, 0.425)
+    rail = sweep["rail_v"]
+    sweep["mp_a"] = sweep["mp_a"] + np.where(rail < 0.4152, 71e-6, 0.0)
+    sweep["mn_a"] = sweep["mn_a"] + np.where(rail > 0.3948, 71e-6, 0.0)
+    vdown, vup = measure.sweep_edges(sweep)
+    assert vdown == pytest.approx(0.4154, abs=0.2e-3)
+    assert vup == pytest.approx(0.3907, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("source_leak, sink_leak", [(3e-6, 1e-6), (1e-6, 3e-6)])
+def test_inside_current_takes_the_larger_device(source_leak, sink_leak):
+    sweep = window_sweep(0.56, 0.535, 0.585)
+    rail = sweep["rail_v"]
+    middle = np.abs(rail - 0.56) < 2e-3
+    sweep["mp_a"] = sweep["mp_a"] + np.where(middle, source_leak, 0.0)
+    sweep["mn_a"] = sweep["mn_a"] + np.where(middle, sink_leak, 0.0)
+    vdown, vup = measure.sweep_edges(sweep)
+    inside = measure.inside_current(rail, sweep["mp_a"], sweep["mn_a"], vdown, vup)
+    assert inside == pytest.approx(3e-6, rel=0.01)
+
+
+def test_inside_current_rejects_a_collapsed_window():
+    rail = np.linspace(0.5, 0.6, 201)
+    with pytest.raises(measure.MeasureError):
+        measure.inside_current(rail, np.zeros_like(rail), np.zeros_like(rail), 0.56, 0.562)
+
+
+def test_comparator_trips_known_answer():
+    sweep = window_sweep(0.56, 0.535, 0.585, below=0.5281, above=0.5807)
+    below, above = measure.comparator_trips(sweep)
+    assert below == pytest.approx(0.5281, abs=0.3e-3)
+    assert above == pytest.approx(0.5807, abs=0.3e-3)
+
+
+def test_comparator_trips_beyond_the_sweep_take_its_end():
+    sweep = window_sweep(0.56, 0.535, 0.585, below=0.40, above=0.70)
+    below, above = measure.comparator_trips(sweep)
+    assert below == pytest.approx(0.46)
+    assert above == pytest.approx(0.66)
+
+
+def test_comparator_trips_reject_a_flag_stuck_high():
+    sweep = window_sweep(0.56, 0.535, 0.585)
+    sweep["above_v"] = np.full_like(sweep["above_v"], 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.comparator_trips(sweep)
+
+
+@pytest.mark.parametrize("fall_at, rise_at, expected", [
+    (None, None, 0), (600e-9, None, 1), (None, 600e-9, 1), (600e-9, 300e-9, 2),
+])
+def test_static_fires_counts_detectors(fall_at, rise_at, expected):
+    assert measure.static_fires(static_run(fall_at, rise_at)) == expected
+
+
+def test_static_fires_ignores_the_settling_after_arming():
+    run = static_run()
+    run["fall_v"] = np.where(run["time"] < 150e-9, 1.2, 0.0)
+    assert measure.static_fires(run) == 0
+
+
+def test_static_fires_rejects_paths_never_armed():
+    with pytest.raises(measure.MeasureError):
+        measure.static_fires(static_run(release_at=2e-6))
+
+
+def test_window_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "edges.txt", window_sweep(0.56, 0.538, 0.581, below=0.530, above=0.578))
+    write_table(tmp_path / "static.txt", static_run(fall_at=500e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "window"]) == 0
+    printed = capsys.readouterr().out
+    assert "vdown_error_mv = 3" in printed
+    assert "vup_error_mv = -4" in printed
+    assert "below_margin_mv = 8" in printed
+    assert "above_margin_mv = -3" in printed
+    assert "static_fires = 1" in printed
+
+
+def test_window_bench_fails_without_its_static_run(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "edges.txt", window_sweep(0.56, 0.538, 0.581))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "window"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# Firings and hold ripple
+
+def test_rising_edges_counts_each_firing():
+    logic = np.array([0, 1.2, 1.2, 0, 0, 1.2, 0, 1.2])
+    assert measure.rising_edges(logic, 0.6) == 3
+    assert measure.rising_edges(np.array([1.2, 1.2, 0, 1.2]), 0.6) == 2
+
+
+def recovery(time, edge=2e-6):
+    """Rail that falls 40 mV after a step and recovers smoothly over 2 us."""
+    after = np.clip(time - edge, 0, None)
+    return 0.535 - 0.040 * (after / 100e-9) * np.exp(1 - after / 100e-9) * (after < 100e-9) \
+        - 0.040 * np.exp(-(after - 100e-9) / 2e-6) * (after >= 100e-9)
+
+
+def test_hold_ripple_of_a_smooth_recovery_is_near_zero():
+    time = np.linspace(0, 12e-6, 24001)
+    rail = recovery(time)
+    active = (time > 2.05e-6) & (time < 10e-6)
+    assert measure.hold_ripple(rail, active, recovers_upward=True) < 0.1e-3
+
+
+def test_hold_ripple_of_a_relaxation_oscillation():
+    time = np.linspace(0, 12e-6, 24001)
+    phase = ((time - 2e-6) * 10e6) % 1.0
+    sawtooth = np.where(phase < 0.5, phase * 2, 2 - phase * 2) * 0.030
+    rail = recovery(time) + np.where(time > 2.3e-6, sawtooth - 0.015, 0.0)
+    active = (time > 2.05e-6) & (time < 10e-6)
+    assert measure.hold_ripple(rail, active, recovers_upward=True) == pytest.approx(0.030, rel=0.15)
+
+
+def test_hold_ripple_follows_the_sink_direction():
+    time = np.linspace(0, 12e-6, 24001)
+    rail = 1.07 - recovery(time)
+    active = (time > 2.05e-6) & (time < 10e-6)
+    assert measure.hold_ripple(rail, active, recovers_upward=False) < 0.1e-3
+    assert measure.hold_ripple(rail, active, recovers_upward=True) > 30e-3
+
+
+def test_hold_ripple_is_zero_when_no_path_fires():
+    rail = np.linspace(0.5, 0.6, 11)
+    assert measure.hold_ripple(rail, np.zeros(11, dtype=bool), recovers_upward=True) == 0.0
+
+
+def step_run(fires, ripple_mv, vdd=1.2):
+    time = np.linspace(0, 12e-6, 12001)
+    rail = recovery(time)
+    phase = ((time - 2e-6) * 10e6) % 1.0
+    rail = rail + ripple_mv * 1e-3 * np.where(time > 2.3e-6, np.abs(phase - 0.5) * 2 - 0.5, 0.0)
+    fire = np.zeros_like(time)
+    for index in range(fires):
+        fire[(time > 2.05e-6 + index * 100e-9) & (time < 2.1e-6 + index * 100e-9)] = vdd
+    if fires:
+        fire[(time >= 2.05e-6 + (fires - 1) * 100e-9) & (time < 9e-6)] = vdd
+    return {"time": time, "v(out)": rail, "vdd_v": np.full_like(time, vdd),
+            "mp_a": np.zeros_like(time), "mn_a": np.zeros_like(time),
+            "fire_src_v": fire, "fire_snk_v": np.zeros_like(time)}
+
+
+def test_step_up_bench_prints_firings_and_ripple(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "edges.txt", window_sweep(0.56, 0.535, 0.585))
+    write_table(tmp_path / "step_5ma.txt", step_run(3, 30))
+    write_table(tmp_path / "step_1ma.txt", step_run(1, 0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "step_up"]) == 0
+    printed = capsys.readouterr().out
+    assert "fires = 3\n" in printed
+    assert "fires_1ma = 1\n" in printed
+    ripple = float(printed.split("ripple_mv = ")[1].split()[0])
+    assert ripple == pytest.approx(30, rel=0.15)
+    assert float(printed.split("ripple_1ma_mv = ")[1].split()[0]) < 0.1
+
+
+@pytest.mark.parametrize("dn_fires, up_fires", [(4, 1), (1, 4)])
+def test_step_down_reports_the_worse_edge(tmp_path, monkeypatch, capsys, dn_fires, up_fires):
+    write_table(tmp_path / "edges.txt", window_sweep(0.56, 0.535, 0.585))
+    for name, peak, fires in (("from_dn.txt", 0.640, dn_fires), ("from_up.txt", 0.615, up_fires)):
+        run = step_run(0, 0)
+        run["v(out)"] = np.where(run["time"] < 2e-6, 0.54, peak)
+        run["fire_snk_v"] = step_run(fires, 0)["fire_src_v"]
+        write_table(tmp_path / name, run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "step_down"]) == 0
+    printed = capsys.readouterr().out
+    assert "overshoot_mv = 55" in printed
+    assert "fires = 4\n" in printed
+
+
+def test_step_bench_fails_without_firing_columns(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "edges.txt", window_sweep(0.56, 0.535, 0.585))
+    for name in ("step_5ma.txt", "step_1ma.txt"):
+        run = step_run(1, 0)
+        del run["fire_snk_v"]
+        write_table(tmp_path / name, run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "step_up"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# Idle current
+
+def test_idle_current_adds_a_conducting_device():
+    # core 6 uA, divider 0.4 uA, MP carries 71 uA into the held rail
+    supply, source, sink = 6e-6 + 71e-6, 71e-6, 0.0
+    rail = 0.4e-6 - 71e-6
+    assert supply + rail == pytest.approx(6.4e-6)
+    assert measure.idle_current(supply, source, sink, rail) == pytest.approx(77.4e-6)
+
+
+@pytest.mark.parametrize("source, sink", [(71e-6, 20e-6), (20e-6, 71e-6)])
+def test_idle_current_adds_both_devices(source, sink):
+    supply = 6e-6 + source
+    rail = 0.4e-6 + sink - source
+    assert measure.idle_current(supply, source, sink, rail) == pytest.approx(97.4e-6)
+
+
+def test_iq_bench_known_answer(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 40e-6, 401)
+    write_table(tmp_path / "iq.txt", {"time": time, "supply_a": np.full_like(time, 6e-6),
+                                      "rail_a": np.full_like(time, 0.5e-6),
+                                      "mp_a": np.full_like(time, 1e-9),
+                                      "mn_a": np.full_like(time, 2e-9)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "iq"]) == 0
+    assert "iq_ua = 6.50" in capsys.readouterr().out
 
 
 # Excursions
@@ -102,7 +337,7 @@ def test_inside_conduction_known_interval():
     assert longest == pytest.approx(300e-9, abs=2e-9)
 
 
-# Start-up and loops
+# Start-up
 
 def test_settle_time_known_answer():
     time = np.linspace(0, 100e-6, 10001)
@@ -118,6 +353,14 @@ def test_settle_time_rejects_a_signal_that_never_settles():
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, value, 20e-6, 0.10)
 
+
+def test_startup_bench_needs_the_supply(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert measure.main(["measure.py", "startup"]) == 1
+
+
+# Linear loops
 
 def test_phase_margin_of_integrator_with_pole():
     frequency = np.logspace(3, 8, 801)
@@ -135,6 +378,66 @@ def test_phase_margin_rejects_no_crossing():
         measure.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e5))
 
 
+def test_tail_share_known_answer():
+    # 60 percent of the tail at 27 C needs 2 n UT atanh(0.6) = 46.7 mV
+    assert measure.tail_share(46.67e-3, 27.0) == pytest.approx(0.60, abs=0.002)
+    assert measure.tail_share(23.3e-3, 27.0) == pytest.approx(0.33, abs=0.01)
+    assert measure.tail_share(-23.3e-3, 27.0) == pytest.approx(-0.33, abs=0.01)
+    assert measure.tail_share(46.67e-3, 85.0) < 0.55
+
+
+def write_loop(folder, src_bus=0.2905, snk_bus=0.3145, src_current=1e-3, low_phase=False):
+    frequency = np.logspace(2.3, 8, 201)
+    pole = 2e3
+    loop = 50 / (1 + 1j * frequency / pole) / (1 + 1j * frequency / 20e6)
+    for side in ("src", "snk"):
+        gain = -loop if low_phase and side == "snk" else loop
+        write_table(folder / f"{side}_ac.txt", {"frequency": frequency,
+                                                "loop_re": gain.real, "loop_im": gain.imag})
+    write_table(folder / "src_op.txt", {"iset": [1e-3], "vdd_v": [1.2], "mp_a": [src_current],
+                                        "mn_a": [0.0], "fire_v": [0.0],
+                                        "bus_v": [src_bus], "vref_v": [0.3]})
+    write_table(folder / "snk_op.txt", {"iset": [1e-3], "vdd_v": [1.2], "mp_a": [0.0],
+                                        "mn_a": [1.002e-3], "fire_v": [0.0],
+                                        "bus_v": [snk_bus], "vref_v": [0.3]})
+
+
+def test_loop_bench_prints_both_margins(tmp_path, monkeypatch, capsys):
+    write_loop(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "loop"]) == 0
+    printed = capsys.readouterr().out
+    assert printed.count("pm_deg") == 2
+    assert "tail_share_src = 0.140" in printed
+    assert "tail_share_snk = 0.212" in printed
+
+
+@pytest.mark.parametrize("settings", [
+    {"src_current": 0.9e-3},
+    {"snk_bus": 0.355},
+    {"src_bus": 0.245},
+    {"low_phase": True},
+])
+def test_loop_bench_fails_without_either_figure(tmp_path, monkeypatch, capsys, settings):
+    write_loop(tmp_path, **settings)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "loop"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_loop_bench_fails_without_a_side(tmp_path, monkeypatch, capsys):
+    write_loop(tmp_path)
+    os.remove(tmp_path / "snk_ac.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["measure.py", "loop"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# Codes
+
 def test_code_steps_known_answer():
     edges = {code: (0.375 + 0.02 * code, 0.425 + 0.02 * code) for code in range(16)}
     edges[7] = (edges[7][0] + 0.004, edges[7][1])
@@ -149,7 +452,19 @@ def test_code_steps_reject_a_missing_code():
         measure.code_steps(edges)
 
 
-# Tables and benches
+def test_codes_bench_reads_a_table_for_each_code(tmp_path, monkeypatch, capsys):
+    for code in range(16):
+        vset = 0.4 + 0.02 * code
+        write_table(tmp_path / f"codes_{code}.txt", window_sweep(vset, vset - 0.025, vset + 0.025))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "codes"]) == 0
+    printed = capsys.readouterr().out
+    assert "step_min_mv = 20" in printed or "step_min_mv = 19.99" in printed
+    os.remove(tmp_path / "codes_9.txt")
+    assert measure.main(["measure.py", "codes"]) == 1
+
+
+# Tables
 
 def test_read_table_rejects_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError):
@@ -170,48 +485,7 @@ def test_read_table_rejects_short_row(tmp_path):
         measure.read_table(str(path))
 
 
-def test_window_bench_prints_errors(tmp_path, monkeypatch, capsys):
-    rail, current = window_sweep(0.538, 0.581)
-    write_table(tmp_path / "window.txt", {"v-sweep": rail, "rail_v": rail, "reg_a": current})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CODE", "8")
-    assert measure.main(["measure.py", "window"]) == 0
-    printed = capsys.readouterr().out
-    assert "vdown_error_mv = 3" in printed
-    assert "vup_error_mv = -4" in printed
-
-
 def test_burst_bench_fails_without_its_tables(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "burst"]) == 1
     assert capsys.readouterr().out == ""
-
-
-def test_step_down_reports_the_worse_edge(tmp_path, monkeypatch, capsys):
-    rail, current = window_sweep(0.535, 0.585)
-    write_table(tmp_path / "edges.txt", {"v-sweep": rail, "rail_v": rail, "reg_a": current})
-    time = np.linspace(0, 10e-6, 101)
-    for name, peak in (("from_dn.txt", 0.640), ("from_up.txt", 0.615)):
-        out = np.where(time < 2e-6, 0.54, peak)
-        write_table(tmp_path / name, {"time": time, "v(out)": out,
-                                      "mp_a": 0 * time, "mn_a": 0 * time})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure.py", "step_down"]) == 0
-    assert "overshoot_mv = 55" in capsys.readouterr().out
-
-
-def test_loop_bench_voids_an_off_current(tmp_path, monkeypatch, capsys):
-    frequency = np.logspace(3, 8, 201)
-    loop = 5e5 / (1j * frequency)
-    for side in ("src", "snk"):
-        write_table(tmp_path / f"{side}_ac.txt", {"frequency": frequency,
-                                                  "loop_re": loop.real, "loop_im": loop.imag})
-    write_table(tmp_path / "src_op.txt", {"iset": [1e-3], "mp_a": [1.001e-3],
-                                          "mn_a": [0.0], "fire_v": [0.0]})
-    write_table(tmp_path / "snk_op.txt", {"iset": [1e-3], "mp_a": [0.0],
-                                          "mn_a": [0.9e-3], "fire_v": [0.0]})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure.py", "loop"]) == 0
-    printed = capsys.readouterr().out
-    assert printed.count("pm_deg") == 1
-    assert "pm_deg = 90" in printed

@@ -20,7 +20,7 @@ def main(argv):
 
     # Read the run and its measured window
     print(f"reading {folder}")
-    vdown, vup = measure.edges_from(os.path.join(folder, "edges.txt"))
+    vdown, vup = measure.sweep_edges(measure.read_sweep(folder))
     table = measure.read_table(os.path.join(folder, "burst.txt"))
     time_us = measure.column(table, "time") * 1e6
 
