@@ -132,8 +132,15 @@ def sweep_edges(sweep):
 
 
 def inside_current(rail, source_a, sink_a, vdown, vup):
-    """Largest current of either device with the rail inside the measured window."""
+    """Largest current of either device with the rail inside the measured window.
+
+    Where the window has collapsed (Vup at or below Vdown), the points between
+    the two edges are taken instead, where both devices conduct."""
     inside = (rail > vdown + INSIDE_MARGIN_V) & (rail < vup - INSIDE_MARGIN_V)
+    if vup <= vdown:
+        inside = (rail >= vup) & (rail <= vdown)
+        if not np.any(inside):
+            inside = np.abs(rail - (vup + vdown) / 2) == np.min(np.abs(rail - (vup + vdown) / 2))
     if not np.any(inside):
         raise MeasureError(f"no sweep point inside the window {vdown:.4f} to {vup:.4f} V")
     return float(max(np.max(source_a[inside]), np.max(sink_a[inside])))

@@ -103,10 +103,21 @@ def test_inside_current_takes_the_larger_device(source_leak, sink_leak):
     assert inside == pytest.approx(3e-6, rel=0.01)
 
 
-def test_inside_current_rejects_a_collapsed_window():
+def test_inside_current_rejects_a_window_without_points():
     rail = np.linspace(0.5, 0.6, 201)
     with pytest.raises(measure.MeasureError):
-        measure.inside_current(rail, np.zeros_like(rail), np.zeros_like(rail), 0.56, 0.562)
+        measure.inside_current(rail, np.zeros_like(rail), np.zeros_like(rail), 0.56, 0.568)
+
+
+def test_inside_current_of_a_collapsed_window():
+    # MP leaks 60 uA up to 0.7524 V, past the sink edge at 0.7501 V
+    sweep = window_sweep(0.70, 0.675, 0.7501)
+    rail = sweep["rail_v"]
+    sweep["mp_a"] = sweep["mp_a"] + np.where(rail < 0.7524, 60e-6, 0.0)
+    vdown, vup = measure.sweep_edges(sweep)
+    assert vup < vdown
+    inside = measure.inside_current(rail, sweep["mp_a"], sweep["mn_a"], vdown, vup)
+    assert inside == pytest.approx(60e-6, rel=0.1)
 
 
 def test_comparator_trips_known_answer():
