@@ -30,6 +30,10 @@ Ipush 0 out 0
 Vhold hold 0 {0.4+0.02*code}
 Lhold hold out 1k
 
+* Damp Newton's node steps, which the operating points for the AC runs need
+* far out of the window.
+.options nodedamping=1
+
 .control
 set wr_singlescale
 set wr_vecnames
