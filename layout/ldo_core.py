@@ -1,0 +1,998 @@
+# Regulator core layout
+
+import os
+import sys
+
+import klayout.db as db
+
+PDK = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
+OUTPUT = os.environ.get("LDO_CORE_GDS", "build/layout/ldo_core.gds")
+BLOCK = os.environ.get("LDO_BLOCK", "")
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+GRID = 0.005
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+}
+LAYER = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+TEXT = {level: layout.layer(LAYERS[name][0], 25) for level, name in
+        [(1, "Metal1"), (2, "Metal2"), (3, "Metal3"), (4, "Metal4"),
+         (5, "Metal5"), (6, "TopMetal1")]}
+
+# metal levels: 0 poly, 1 to 5 Metal1 to Metal5, 6 TopMetal1
+METAL = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUT = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1"]
+CUT_SIZE = [0.16, 0.19, 0.19, 0.19, 0.19, 0.42]
+CUT_SPACE = [0.20, 0.29, 0.29, 0.29, 0.29, 0.42]
+# enclosure of a cut by the level below and above it, (narrow side, wide side)
+BELOW = [(0.07, 0.07), (0.01, 0.05), (0.005, 0.05), (0.005, 0.05), (0.005, 0.05), (0.1, 0.1)]
+ABOVE = [(0.0, 0.05), (0.005, 0.05), (0.005, 0.05), (0.005, 0.05), (0.005, 0.05), (0.42, 0.42)]
+
+TRACK_PITCH = 0.56
+TRACK_WIDTH = 0.30
+WIRE_WIDTH = 0.2
+CHANNEL_MARGIN = 0.9
+RISER_PITCH = 0.8
+RISER_WIDTH = 0.3
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(LAYER[layer]).insert(db.DBox(snap(min(x0, x1)), snap(min(y0, y1)),
+                                             snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def wire(cell, layer, x0, y0, x1, y1, width):
+    """Straight wire between two points, horizontal or vertical."""
+    half = width / 2
+    if abs(y0 - y1) < 1e-6:
+        box(cell, layer, min(x0, x1) - half * 0, y0 - half, max(x0, x1), y0 + half)
+    elif abs(x0 - x1) < 1e-6:
+        box(cell, layer, x0 - half, min(y0, y1), x0 + half, max(y0, y1))
+    else:
+        raise ValueError(f"wire not straight: {x0},{y0} to {x1},{y1}")
+
+
+def via(cell, x, y, low, high, columns=1, rows=1, along="y", slim=False):
+    """Via stack from level low to level high, centred on (x, y).
+
+    The pads are narrow across the direction `along` so that they fit on a
+    minimum-width wire running that way; levels in the middle of a stack get
+    square pads large enough for the minimum area.
+    """
+    for level in range(low, high):
+        size, space = CUT_SIZE[level], CUT_SPACE[level]
+        if columns * rows < 9 and level > 0:
+            space = 0.22 if level < 5 else 0.42
+        if level == 0:
+            space = 0.18 if columns <= 4 and rows <= 4 else 0.20
+        width = columns * size + (columns - 1) * space
+        height = rows * size + (rows - 1) * space
+        for column in range(columns):
+            for row in range(rows):
+                cx = x - width / 2 + column * (size + space)
+                cy = y - height / 2 + row * (size + space)
+                box(cell, CUT[level], cx, cy, cx + size, cy + size)
+        for metal, enclosure in ((level, BELOW[level]), (level + 1, ABOVE[level])):
+            narrow, wide = enclosure
+            ex, ey = (narrow, wide) if along == "y" else (wide, narrow)
+            pad_w, pad_h = width + 2 * ex, height + 2 * ey
+            if slim and metal < high and metal >= 2:
+                pad_h = max(pad_h, 0.72)
+            elif low < metal < high:
+                pad_w, pad_h = max(pad_w, 0.38), max(pad_h, 0.38)
+            box(cell, METAL[metal], x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
+
+
+def pin(cell, level, x, y, net):
+    """Label a net on a metal level at (x, y)."""
+    cell.shapes(TEXT[level]).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    if cell is None:
+        raise RuntimeError(f"PCell {name} {params} was refused")
+    return cell
+
+
+def shapes_of(cell, layer):
+    boxes = set()
+    for item in cell.begin_shapes_rec(LAYER[layer]):
+        shape = item.shape()
+        if shape.is_box() or shape.is_polygon() or shape.is_path():
+            b = shape.bbox().transformed(item.trans()).to_dtype(layout.dbu)
+            boxes.add((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
+    return sorted(boxes)
+
+
+def um(text):
+    return float(str(text).rstrip("u"))
+
+
+# Standard cells, read once from the kit
+stdcell_source = db.Layout()
+stdcell_source.read(PDK + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+STDCELL = {}
+
+# pin via positions in each cell, and the side that the pin leaves by
+STDCELL_PINS = {
+    "sg13g2_inv_1": {"A": (0.48, 1.685, "up"), "Y": (0.97, 1.69, "up")},
+    "sg13g2_buf_1": {"A": (0.48, 2.095, "up"), "X": (1.45, 2.5, "up")},
+    "sg13g2_and3_1": {"A": (1.405, 0.78, "down"), "B": (1.3, 1.69, "up"),
+                      "C": (1.91, 1.69, "up"), "X": (2.75, 1.255, "up")},
+    "sg13g2_nor3_1": {"A": (0.48, 1.685, "up"), "B": (1.44, 1.685, "up"),
+                      "C": (1.92, 1.685, "down"), "Y": (1.0, 2.52, "up")},
+}
+STDCELL_WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_buf_1": 1.92, "sg13g2_and3_1": 3.36,
+                 "sg13g2_nor3_1": 2.4}
+STDCELL_HEIGHT = 3.78
+
+
+def stdcell(name):
+    if name not in STDCELL:
+        target = layout.create_cell(name)
+        target.copy_tree(stdcell_source.cell(name))
+        # Drop the cell's own pin texts, because the flattened core would
+        # otherwise join every A, Y, VDD and VSS by name.
+        for layer in layout.layer_indexes():
+            if layout.get_info(layer).datatype == 25:
+                target.shapes(layer).clear()
+        STDCELL[name] = target
+    return STDCELL[name]
+
+
+def well_tie(size):
+    cell = layout.create_cell("well_tie")
+    box(cell, "Activ", 0, 0, size, size)
+    box(cell, "NWell", -0.31, -0.31, size + 0.31, size + 0.31)
+    for cx in (size / 2 - 0.17, size / 2 + 0.17):
+        for cy in (size / 2 - 0.17, size / 2 + 0.17):
+            box(cell, "Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    box(cell, "Metal1", 0.1, 0.1, size - 0.1, size - 0.1)
+    return cell
+
+
+# Items of a row. Each returns its extent about the row's baseline and draws
+# itself at (x, y), returning its exits as (net, x, y, side).
+
+class Mos:
+    """One transistor, or one unit of a matched group, with its three bars.
+
+    The source strips are joined by a Metal1 bar on the source side, the
+    drain strips by a Metal2 bar across the channel, and the gates by a poly
+    bar with a Metal1 strap on the gate side. A PMOS is flipped so that its
+    source faces the supply channel above it.
+    """
+
+    def __init__(self, kind, drain, gate, source, w, l, ng=1, drain_side=None, exit_at=None):
+        self.kind, self.drain, self.gate, self.source = kind, drain, gate, source
+        self.w, self.l, self.ng = w, l, ng
+        self.flip = kind == "p"
+        self.drain_side = drain_side or ("down" if self.flip else "up")
+        self.cell = pcell("pmos" if kind == "p" else "nmos", w=f"{w}u", l=f"{l}u", ng=ng)
+        activ = shapes_of(self.cell, "Activ")
+        self.activ = (min(b[0] for b in activ), min(b[1] for b in activ),
+                      max(b[2] for b in activ), max(b[3] for b in activ))
+        self.strips = sorted({(b[0] + b[2]) / 2 for b in shapes_of(self.cell, "Metal1")})
+        self.gates = sorted({(b[0], b[2]) for b in shapes_of(self.cell, "GatPoly")})
+        self.top = self.activ[3]
+        self.width = self.activ[2] - self.activ[0]
+        self.exit_at = exit_at
+
+    def extent(self):
+        low, high = -0.65, self.top + 0.65
+        return (-high, -low) if self.flip else (low, high)
+
+    def span(self):
+        return (self.activ[0] - 0.35, self.activ[2] + 0.35)
+
+    def draw(self, cell, x, y):
+        local = db.Cell
+        sign = -1 if self.flip else 1
+        trans = db.DTrans(db.DTrans.M0 if self.flip else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+        cell.insert(db.DCellInstArray(self.cell.cell_index(), trans))
+
+        def Y(v):
+            return y + sign * v
+
+        def X(v):
+            return x + v
+
+        top = self.top
+        sources = self.strips[0::2]
+        drains = self.strips[1::2]
+        exits = []
+
+        # source bar
+        for s in sources:
+            box(cell, "Metal1", X(s - 0.08), Y(0.05), X(s + 0.08), Y(-0.30))
+        box(cell, "Metal1", X(sources[0] - 0.15), Y(-0.30), X(sources[-1] + 0.15), Y(-0.60))
+        via(cell, X(sources[0]), Y(-0.45), 1, 2)
+        exits.append((self.source, X(sources[0]), Y(-0.45), "up" if self.flip else "down"))
+
+        # drain bar
+        mid = Y(top / 2)
+        for d in drains:
+            via(cell, X(d), mid, 1, 2, along="x")
+        if len(drains) > 1:
+            box(cell, "Metal2", X(drains[0]), mid - 0.145, X(drains[-1]), mid + 0.145)
+        drain_x = drains[-1] if self.exit_at is None else drains[self.exit_at]
+        exits.append((self.drain, X(drain_x), mid, self.drain_side))
+
+        # gate bar
+        left = min(self.gates[0][0], sources[0] - 0.15)
+        right = self.gates[-1][1]
+        for g0, g1 in self.gates:
+            box(cell, "GatPoly", X(g0), Y(top - 0.05), X(g1), Y(top + 0.60))
+        box(cell, "GatPoly", X(left), Y(top + 0.30), X(right), Y(top + 0.60))
+        count = max(1, int((right - left - 0.14 - 0.16) / 0.40) + 1)
+        first = left + 0.15
+        last = first + (count - 1) * 0.40
+        for k in range(count):
+            cx = first + k * 0.40
+            box(cell, "Cont", X(cx - 0.08), Y(top + 0.37), X(cx + 0.08), Y(top + 0.53))
+        box(cell, "Metal1", X(first - 0.13), Y(top + 0.32), X(max(last + 0.13, first + 0.23)), Y(top + 0.58))
+        via(cell, X(first), Y(top + 0.45), 1, 2)
+        exits.append((self.gate, X(first), Y(top + 0.45), "down" if self.flip else "up"))
+        return exits
+
+
+class Tap:
+    """Well or substrate tie.
+
+    A substrate tie is the kit's ptap1. A well tie is drawn here as bare
+    active with contacts, because ntap1 brings its own nBuLay, and its union
+    with the nBuLay that the DRC deck derives under a wide well breaks NBL.a.
+    """
+
+    def __init__(self, kind, net, size=1.0, side=None):
+        self.kind, self.net, self.size = kind, net, size
+        if kind == "p":
+            self.cell = pcell("ptap1", w=f"{size}u", l=f"{size}u")
+        else:
+            self.cell = layout.cell("well_tie") or well_tie(size)
+        self.side = side or ("up" if kind == "n" else "down")
+
+    def extent(self):
+        return (-self.size, 0.0) if self.kind == "n" else (0.0, self.size)
+
+    def span(self):
+        return (-0.3, self.size + 0.3)
+
+    def draw(self, cell, x, y):
+        # an ntap lines up with the flipped PMOS below its row's baseline
+        if self.kind == "n":
+            y -= self.size
+        cell.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+        via(cell, x + self.size / 2, y + self.size / 2, 1, 2)
+        return [(self.net, x + self.size / 2, y + self.size / 2, self.side)]
+
+
+class Std:
+    """Kit standard cell; nets maps its pins, with VDD and VSS."""
+
+    def __init__(self, name, nets):
+        self.name, self.nets = name, nets
+        self.cell = stdcell(name)
+        self.width = STDCELL_WIDTH[name]
+
+    def extent(self):
+        return (-0.22, STDCELL_HEIGHT + 0.22)
+
+    def span(self):
+        return (-1.0, self.width + 1.0)
+
+    def draw(self, cell, x, y):
+        cell.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+        exits = []
+        for name, (px, py, side) in STDCELL_PINS[self.name].items():
+            via(cell, x + px, y + py, 1, 2)
+            exits.append((self.nets[name], x + px, y + py, side))
+
+        # rail ties beyond both ends
+        for rail, ry, side in (("VDD", STDCELL_HEIGHT, "up"), ("VSS", 0.0, "down")):
+            box(cell, "Metal1", x - 0.8, y + ry - 0.22, x + self.width + 0.8, y + ry + 0.22)
+            for rx in (x - 0.5, x + self.width + 0.5):
+                via(cell, rx, y + ry, 1, 2)
+                exits.append((self.nets[rail], rx, y + ry, side))
+        return exits
+
+
+class Chain:
+    """Series rhigh segments standing side by side, joined top and bottom in turn.
+
+    segments is a list of (net_a, net_b, length); a named node between two
+    segments is brought out when it is listed in taps.
+    """
+
+    def __init__(self, segments, width=0.5, pitch=1.0, taps=(), well=None):
+        self.segments, self.width, self.pitch, self.taps, self.well = segments, width, pitch, taps, well
+        self.cells = [pcell("rhigh", w=f"{width}u", l=f"{length}u") for _, _, length in segments]
+        self.length = max(length for _, _, length in segments)
+
+    def extent(self):
+        low, high = -0.65, self.length + 0.65
+        if self.well:
+            low -= 2.2
+        return (low, high)
+
+    def span(self):
+        return (-0.4, (len(self.segments) - 1) * self.pitch + self.width + 0.4)
+
+    def draw(self, cell, x, y):
+        exits = []
+        heads = []
+        for index, ((net_a, net_b, length), segment) in enumerate(zip(self.segments, self.cells)):
+            sx = x + index * self.pitch
+            # alternate the orientation so that each joint stays short
+            if index % 2 == 0:
+                cell.insert(db.DCellInstArray(segment.cell_index(), db.DTrans(db.DVector(snap(sx), snap(y)))))
+                heads.append(((net_a, y - 0.28, "down"), (net_b, y + length + 0.28, "up")))
+            else:
+                trans = db.DTrans(db.DTrans.M0, db.DVector(snap(sx), snap(y + length)))
+                cell.insert(db.DCellInstArray(segment.cell_index(), trans))
+                heads.append(((net_a, y + length + 0.28, "up"), (net_b, y - 0.28, "down")))
+        for index, (start, end) in enumerate(heads):
+            cx = x + index * self.pitch + self.width / 2
+            if index == 0:
+                via(cell, cx, start[1], 1, 2, along="x")
+                exits.append((start[0], cx, start[1], start[2]))
+            if index + 1 < len(heads):
+                nx = cx + self.pitch
+                box(cell, "Metal1", cx - 0.23, end[1] - 0.13, nx + 0.23, end[1] + 0.13)
+                if end[0] in self.taps:
+                    via(cell, (cx + nx) / 2, end[1], 1, 2, along="x")
+                    exits.append((end[0], (cx + nx) / 2, end[1], end[2]))
+            else:
+                via(cell, cx, end[1], 1, 2, along="x")
+                exits.append((end[0], cx, end[1], end[2]))
+        if self.well:
+            x1 = x + (len(self.segments) - 1) * self.pitch + self.width
+            box(cell, "NWell", x - 1.0, y - 2.4, x1 + 1.0, y + self.length + 1.0)
+            tap = Tap("n", self.well, side="down")
+            cell.insert(db.DCellInstArray(tap.cell.cell_index(), db.DTrans(db.DVector(snap(x - 0.2), snap(y - 2.2)))))
+            exits.append((self.well, x + 0.3, y - 1.7, "down"))
+        return exits
+
+
+class Cap:
+    """Kit MIM capacitor; the top plate leaves upwards, the bottom plate downwards."""
+
+    def __init__(self, top, bottom, size):
+        self.top, self.bottom, self.size = top, bottom, size
+        self.cell = pcell("cmim", w=f"{size}u", l=f"{size}u")
+
+    def extent(self):
+        return (-1.8, self.size + 2.4)
+
+    def span(self):
+        return (-0.9, self.size + 0.9)
+
+    def draw(self, cell, x, y):
+        a = self.size
+        cell.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+        cx = x + a / 2
+
+        # top plate tab
+        box(cell, "TopMetal1", cx - 0.82, y + a - 1.0, cx + 0.82, y + a + 2.2)
+        ty = y + a + 1.55
+        via(cell, cx, ty, 5, 6)
+        via(cell, cx, ty, 2, 5)
+
+        # bottom plate tab
+        box(cell, "Metal5", cx - 0.5, y - 1.5, cx + 0.5, y)
+        by = y - 1.2
+        via(cell, cx, by, 2, 5)
+        return [(self.top, cx, ty, "up"), (self.bottom, cx, by, "down")]
+
+
+class Group:
+    """Matched devices drawn as units in a pattern such as 'dABBAd'.
+
+    Each letter is one unit of the device that letters maps it to, whose
+    width is split evenly among its units; d is a dummy tied to rail.
+    """
+
+    def __init__(self, pattern, devices, rail, gap=0.7):
+        counts = {letter: pattern.count(letter) for letter in set(pattern) if letter != "d"}
+        self.units = []
+        reference = None
+        for letter in pattern:
+            if letter == "d":
+                self.units.append(None)
+                continue
+            kind, drain, gate, source, w, l, ng = devices[letter]
+            unit_w = snap(w / counts[letter])
+            unit = Mos(kind, drain, gate, source, unit_w, l)
+            reference = reference or (kind, unit_w, l)
+            self.units.append(unit)
+        kind, unit_w, l = reference
+        self.units = [unit or Mos(kind, rail, rail, rail, unit_w, l) for unit in self.units]
+        self.gap = gap
+
+    def extent(self):
+        lows, highs = zip(*(unit.extent() for unit in self.units))
+        return (min(lows), max(highs))
+
+    def span(self):
+        return (self.units[0].span()[0], self.offsets()[-1] + self.units[-1].span()[1])
+
+    def offsets(self):
+        result, position = [], 0.0
+        for unit in self.units:
+            result.append(position)
+            position += unit.width + self.gap
+        return result
+
+    def draw(self, cell, x, y):
+        exits = []
+        for unit, offset in zip(self.units, self.offsets()):
+            exits += unit.draw(cell, x + offset, y)
+        return exits
+
+
+# A block is a stack of rows, each a list of (item, x), with a wiring
+# channel above, between and below them. Every exit runs on Metal2 to its
+# net's Metal3 track in the next channel, and a net with tracks in several
+# channels is joined by a Metal4 riser to the right of the rows.
+
+class Block:
+    def __init__(self, name, rows, ports, wells=None, gaps=None, track_order=None):
+        self.name = name
+        self.cell = layout.create_cell(name)
+        self.rows = rows
+        self.ports = ports
+        self.wells = wells or {}
+        self.gaps = gaps or {}
+        self.track_order = track_order or {}
+        self.tracks = {}
+        self.build()
+
+    def build(self):
+        cell = self.cell
+        rows = self.rows
+        extents = []
+        for kind, bulk, items in rows:
+            lows, highs = zip(*(item.extent() for item, _ in items))
+            extents.append((min(lows), max(highs)))
+
+        # place the rows from the top down, leaving room for the channels
+        # Each channel's nets must be known first, so draw into a scratch
+        # list of exits with the row baselines found on a first pass.
+        row_exits = []
+        for index, (kind, bulk, items) in enumerate(rows):
+            exits = []
+            for item, ix in items:
+                scratch = layout.create_cell("scratch")
+                exits.append([(net, side) for net, _, _, side in item.draw(scratch, ix, 0.0)])
+                layout.delete_cell(scratch.cell_index())
+            row_exits.append(exits)
+
+        # nets entered only from above take the upper tracks, so that few
+        # Metal2 drops from above and below overlap
+        entries = [{} for _ in range(len(rows) + 1)]
+        for index, exits in enumerate(row_exits):
+            for item_exits in exits:
+                for net, side in item_exits:
+                    channel = index if side == "up" else index + 1
+                    counts = entries[channel].setdefault(net, [0, 0])
+                    counts[side == "up"] += 1
+        channel_nets = [sorted(nets, key=lambda net: nets[net][1] / sum(nets[net])) for nets in entries]
+        for net in self.ports:
+            if not any(net in nets for nets in channel_nets):
+                raise ValueError(f"{self.name}: port {net} has no exit")
+
+        baselines = []
+        y = 0.0
+        channel_bottom = []
+        for index in range(len(rows) + 1):
+            count = len(channel_nets[index])
+            height = 2 * CHANNEL_MARGIN + max(0, count - 1) * TRACK_PITCH + self.gaps.get(index, 0.0)
+            if index > 0:
+                low, high = extents[index - 1]
+                y -= high
+                baselines.append(y)
+                y += low
+            y -= height
+            channel_bottom.append(y)
+
+        channel_y = {}
+        for index in range(len(rows) + 1):
+            nets = channel_nets[index]
+            order = self.track_order.get(index)
+            if order:
+                nets = order + [net for net in nets if net not in order]
+                channel_nets[index] = nets
+            top = channel_bottom[index] + 2 * CHANNEL_MARGIN + max(0, len(nets) - 1) * TRACK_PITCH \
+                + self.gaps.get(index, 0.0) - CHANNEL_MARGIN
+            for k, net in enumerate(nets):
+                channel_y[(index, net)] = snap(top - k * TRACK_PITCH)
+
+        # draw the rows and their exits
+        verticals = []
+        spans = {}
+        right = -1e9
+        for index, (kind, bulk, items) in enumerate(rows):
+            base = baselines[index]
+            xs = []
+            for item, ix in items:
+                x0, x1 = item.span()
+                xs += [ix + x0, ix + x1]
+                for net, ex, ey, side in item.draw(cell, ix, base):
+                    channel = index if side == "up" else index + 1
+                    ty = channel_y[(channel, net)]
+                    # Drops from above run on Metal2 and rises from below on
+                    # Metal4, so that the two never meet in a channel. A power
+                    # device rises on Metal2 under its own Metal4 bus.
+                    if side == "up" and not isinstance(item, Power):
+                        via(cell, ex, ey, 2, 4, slim=True)
+                        wire(cell, "Metal4", ex, ey, ex, ty, WIRE_WIDTH)
+                        via(cell, ex, ty, 3, 4)
+                        verticals.append((net, ex, min(ey, ty), max(ey, ty), 4))
+                    else:
+                        wire(cell, "Metal2", ex, ey, ex, ty, WIRE_WIDTH)
+                        via(cell, ex, ty, 2, 3)
+                        verticals.append((net, ex, min(ey, ty), max(ey, ty), 2))
+                    spans.setdefault((channel, net), []).append(ex)
+            right = max(right, max(xs))
+            if kind == "p":
+                low, high = extents[index]
+                activ = [item for item, _ in items]
+                box(cell, "NWell", min(xs) + 0.05, base + low + 0.3, max(xs) - 0.05, base + high - 0.3)
+
+        self.check(verticals)
+
+        # risers for nets in more than one channel, ports last so that they
+        # reach the block's right edge
+        channels_of = {}
+        for (channel, net) in spans:
+            channels_of.setdefault(net, []).append(channel)
+        riser_nets = [net for net in channels_of if len(channels_of[net]) > 1 and net not in self.ports]
+        riser_nets += [net for net in self.ports if len(channels_of[net]) > 1]
+        self.right = right + 1.0
+        riser_x = {}
+        for k, net in enumerate(riser_nets):
+            riser_x[net] = snap(self.right + k * RISER_PITCH)
+        self.edge = self.right + len(riser_nets) * RISER_PITCH + 0.5
+
+        for (channel, net), xs in spans.items():
+            ty = channel_y[(channel, net)]
+            x0, x1 = min(xs), max(xs)
+            if net in riser_x:
+                x1 = riser_x[net]
+                via(cell, x1, ty, 3, 4)
+            if net in self.ports:
+                x1 = self.edge
+            box(cell, "Metal3", x0 - 0.1, ty - TRACK_WIDTH / 2, x1 + 0.1, ty + TRACK_WIDTH / 2)
+            self.tracks.setdefault(net, []).append((ty, x0, x1))
+        for net, rx in riser_x.items():
+            ys = [channel_y[(channel, net)] for channel in channels_of[net]]
+            wire(cell, "Metal4", rx, min(ys) - 0.15, rx, max(ys) + 0.15, RISER_WIDTH)
+
+        self.bottom = channel_bottom[-1]
+        self.top = 0.0
+
+    def check(self, verticals):
+        for i, (net_a, xa, ya0, ya1, level_a) in enumerate(verticals):
+            for net_b, xb, yb0, yb1, level_b in verticals[i + 1:]:
+                if level_a != level_b:
+                    continue
+                if net_a != net_b and abs(xa - xb) < 0.41 and ya0 < yb1 + 0.25 and yb0 < ya1 + 0.25:
+                    raise ValueError(f"{self.name}: Metal2 of {net_a} and {net_b} collide at x={xa:.2f}, {xb:.2f}")
+
+    def port(self, net):
+        """The track of a port that reaches the block's right edge."""
+        ty, x0, x1 = self.tracks[net][0]
+        return ty
+
+
+class Power:
+    """Output device for 10 mA: one multi-finger PCell with its buses.
+
+    Every strip gets a Metal1 column of vias and a Metal2 strap; source
+    straps run to a source bus on the source side and drain straps to a
+    drain bus on the far side of the gate bar. Each bus is Metal3, Metal4 and
+    Metal5 stacked with via arrays along its whole length. The well or
+    substrate tie runs as a bar between the fingers and the source bus.
+    """
+
+    BUS = 3.0
+
+    def __init__(self, kind, drain, gate, source, bulk, w, l, ng):
+        self.kind, self.drain, self.gate, self.source, self.bulk = kind, drain, gate, source, bulk
+        self.flip = kind == "p"
+        self.cell = pcell("pmos" if kind == "p" else "nmos", w=f"{w}u", l=f"{l}u", ng=ng)
+        self.strips = sorted({(b[0] + b[2]) / 2 for b in shapes_of(self.cell, "Metal1")})
+        self.gates = sorted({(b[0], b[2]) for b in shapes_of(self.cell, "GatPoly")})
+        self.top = w / ng
+        self.x0 = self.strips[0] - 1.2
+        self.x1 = self.strips[-1] + 1.2
+        self.tie = pcell("ntap1" if kind == "p" else "ptap1", w=f"{snap(self.x1 - self.x0):.3f}u", l="1u")
+        self.buses = {}
+
+    def extent(self):
+        low, high = -6.3, self.top + 4.9
+        return (-high, -low) if self.flip else (low, high)
+
+    def span(self):
+        return (self.x0 - 0.4, self.x1 + 0.4)
+
+    def draw(self, cell, x, y):
+        sign = -1 if self.flip else 1
+        trans = db.DTrans(db.DTrans.M0 if self.flip else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+        cell.insert(db.DCellInstArray(self.cell.cell_index(), trans))
+
+        def Y(v):
+            return y + sign * v
+
+        def X(v):
+            return x + v
+
+        top = self.top
+        source_bus = (-5.6, -2.6)
+        drain_bus = (top + 1.4, top + 4.4)
+
+        # tie bar between the fingers and the source bus
+        tie_y = -2.0
+        tie_trans = db.DTrans(db.DVector(snap(X(self.x0)), snap(min(Y(tie_y), Y(tie_y + 1.0)))))
+        cell.insert(db.DCellInstArray(self.tie.cell_index(), tie_trans))
+
+        # strips, their vias and straps
+        count = int((top - 0.1 - 0.19) / 0.48) + 1
+        for index, s in enumerate(self.strips):
+            box(cell, "Metal1", X(s - 0.105), Y(0.0), X(s + 0.105), Y(top))
+            for k in range(count):
+                vy = top / 2 + (k - (count - 1) / 2) * 0.48
+                box(cell, "Via1", X(s - 0.095), Y(vy - 0.095), X(s + 0.095), Y(vy + 0.095))
+            is_source = index % 2 == 0
+            end = source_bus[0] + 0.1 if is_source else drain_bus[1] - 0.1
+            start = top - 0.05 if is_source else 0.05
+            box(cell, "Metal2", X(s - 0.15), Y(start), X(s + 0.15), Y(end))
+            bus = source_bus if is_source else drain_bus
+            rows = int((self.BUS - 0.1 - 0.19) / 0.48) + 1
+            for k in range(rows):
+                vy = (bus[0] + bus[1]) / 2 + (k - (rows - 1) / 2) * 0.48
+                box(cell, "Via2", X(s - 0.095), Y(vy - 0.095), X(s + 0.095), Y(vy + 0.095))
+            # a PMOS's well tie is its source, so its bar joins every source strap
+            if is_source and self.flip:
+                box(cell, "Via1", X(s - 0.095), Y(tie_y + 0.5 - 0.095), X(s + 0.095), Y(tie_y + 0.5 + 0.095))
+
+        # buses, Metal3 to Metal5 with via arrays along their length
+        for net, (b0, b1) in ((self.source, source_bus), (self.drain, drain_bus)):
+            for metal in ("Metal3", "Metal4", "Metal5"):
+                box(cell, metal, X(self.x0), Y(b0), X(self.x1), Y(b1))
+            columns = int((self.x1 - self.x0 - 0.1 - 0.19) / 0.48) + 1
+            rows = int((self.BUS - 0.1 - 0.19) / 0.48) + 1
+            via(cell, X((self.x0 + self.x1) / 2), Y((b0 + b1) / 2), 3, 5, columns, rows)
+            self.buses[net] = db.DBox(X(self.x0), min(Y(b0), Y(b1)), X(self.x1), max(Y(b0), Y(b1)))
+
+        # gate bar on the drain side, reaching out past the first strip
+        left = self.strips[0] - 0.75
+        right = self.gates[-1][1]
+        for g0, g1 in self.gates:
+            box(cell, "GatPoly", X(g0), Y(top - 0.05), X(g1), Y(top + 0.60))
+        box(cell, "GatPoly", X(left), Y(top + 0.30), X(right), Y(top + 0.60))
+        contacts = int((right - left - 0.30) / 0.40) + 1
+        for k in range(contacts):
+            cx = left + 0.15 + k * 0.40
+            box(cell, "Cont", X(cx - 0.08), Y(top + 0.37), X(cx + 0.08), Y(top + 0.53))
+        box(cell, "Metal1", X(left + 0.02), Y(top + 0.32), X(left + 0.28 + (contacts - 1) * 0.40), Y(top + 0.58))
+        gate_x = left + 0.15
+        via(cell, X(gate_x), Y(top + 0.45), 1, 2)
+
+        exits = [(self.gate, X(gate_x), Y(top + 0.45), "down" if self.flip else "up")]
+
+        # light taps of both buses for the small devices beside them
+        toward_source = "up" if self.flip else "down"
+        toward_drain = "down" if self.flip else "up"
+        tap_x = self.x1 - 0.3
+        via(cell, X(tap_x), Y(sum(source_bus) / 2), 2, 3)
+        exits.append((self.source, X(tap_x), Y(sum(source_bus) / 2), toward_source))
+        via(cell, X(tap_x), Y(sum(drain_bus) / 2), 2, 3)
+        exits.append((self.drain, X(tap_x), Y(sum(drain_bus) / 2), toward_drain))
+
+        # a substrate tie leaves at its left end for its own net
+        if not self.flip:
+            tx = self.x0 + 0.35
+            via(cell, X(tx), Y(tie_y + 0.5), 1, 2)
+            exits.append((self.bulk, X(tx), Y(tie_y + 0.5), toward_source))
+        return exits
+
+
+# Blocks, in the order in which their netlists settle
+
+def output_stage():
+    # MP and MN, netlist sizes
+    mp = ("p", "out", "gp", "vddp", "vddp", 240, 0.13, 80)
+    mn = ("n", "out", "gn", "vssp", "vss", 80, 0.13, 40)
+    # name: kind, drain, gate, source, w, l
+    small = {
+        "MCP": ("p", "gp", "arm_src", "vdd", 2, 0.13),
+        "MCN": ("n", "gn", "clamp_n", "vss", 2, 0.13),
+        "MG": ("p", "gp", "vddp", "out", 2, 0.13),
+    }
+    cells = {
+        "XIR": ("sg13g2_inv_1", {"A": "release", "Y": "release_b"}),
+        "XAS": ("sg13g2_nor3_1", {"A": "release_b", "B": "snk_active", "C": "fire_snk", "Y": "arm_src"}),
+        "XAN": ("sg13g2_nor3_1", {"A": "release_b", "B": "src_active", "C": "fire_src", "Y": "arm_snk"}),
+        "XIN": ("sg13g2_inv_1", {"A": "arm_snk", "Y": "clamp_n"}),
+    }
+    ports = ["vdd", "vddp", "vss", "vssp", "out", "gp", "gn", "release", "src_active", "snk_active",
+             "fire_src", "fire_snk", "arm_src", "arm_snk"]
+
+    def mos(name):
+        kind, drain, gate, source, w, l = small[name]
+        return Mos(kind, drain, gate, source, w, l)
+
+    def std(name):
+        cell, nets = cells[name]
+        return Std(cell, dict(nets, VDD="vdd", VSS="vss"))
+
+    power_p = Power(*mp[:4], mp[4], *mp[5:])
+    power_n = Power(*mn[:4], mn[4], *mn[5:])
+    rows = [
+        ("p", "vddp", [(power_p, 0.0), (mos("MG"), 46.0)]),
+        ("p", "vdd", [(Tap("n", "vdd"), 0.0), (mos("MCP"), 3.0)]),
+        ("n", "vss", [(power_n, 0.0), (mos("MCN"), 26.0), (Tap("p", "vss"), 29.0)]),
+        ("std", "vss", [(std("XIR"), 0.0), (std("XAS"), 3.5), (std("XAN"), 8.0), (std("XIN"), 12.5)]),
+    ]
+    block = Block("output_stage", rows, ports)
+
+    # join the two drain buses across the channel between them
+    top_bus, bottom_bus = power_p.buses["out"], power_n.buses["out"]
+    width = min(top_bus.right, bottom_bus.right) - 1.0
+    box(block.cell, "Metal5", 1.0, bottom_bus.top - 1.0, width, top_bus.bottom + 1.0)
+    block.power = {"vddp": power_p.buses["vddp"], "out": top_bus, "vssp": power_n.buses["vssp"]}
+    return block
+
+
+def pack(items, gap=0.8, start=0.0):
+    """Place items left to right with a fixed gap between their spans."""
+    placed, x = [], start
+    for item in items:
+        x0, x1 = item.span()
+        placed.append((item, snap(x - x0)))
+        x += x1 - x0 + gap
+    return placed
+
+
+def devices_of(table, names=None):
+    return [Mos(*table[name][:6], ng=table[name][6]) for name in (names or table)]
+
+
+def std_of(cells, names=None):
+    return [Std(cells[name][0], dict(cells[name][1], VDD="vdd", VSS="vss")) for name in (names or cells)]
+
+
+def bias():
+    # name: kind, drain, gate, source, w, l, ng (bulk: vdd, vss, or tail for MI1 and MI2)
+    table = {
+        "MEP": ("p", "en_b", "en_core", "vdd", 0.3, 0.13, 1),
+        "MP1A": ("p", "vbp", "vbp", "p1", 1, 2, 1),
+        "MP2A": ("p", "gate2", "vbp", "p2", 1, 2, 1),
+        "MP3A": ("p", "vbn", "vbp", "p3", 1, 2, 1),
+        "MP3B": ("p", "p3", "vbp", "vdd", 1, 2, 1),
+        "MP2B": ("p", "p2", "vbp", "vdd", 1, 2, 1),
+        "MP1B": ("p", "p1", "vbp", "vdd", 1, 2, 1),
+        "MCP": ("p", "vbp", "en_core", "vdd", 0.5, 0.13, 1),
+        "MSR": ("p", "start", "en_core", "vdd", 0.3, 0.13, 1),
+        "MSP": ("p", "start", "start_b", "vdd", 0.15, 10, 1),
+        "MSIP": ("p", "start_b", "start", "vdd", 0.3, 0.13, 1),
+        "MFP": ("p", "flag", "vbp", "vdd", 0.5, 8, 1),
+        "MFS": ("p", "flag", "start_b", "vdd", 0.3, 0.13, 1),
+        "MOP": ("p", "bias_ok", "flag", "vdd", 0.3, 0.13, 1),
+        "MCT": ("p", "tail", "vbp", "vdd", 1, 8, 1),
+        "MGP": ("p", "above", "vbp", "vdd", 0.5, 8, 1),
+        "MBP": ("p", "ok_b", "above", "vdd", 0.3, 0.13, 1),
+        "MVP": ("p", "vref_ok", "ok_b", "vdd", 0.3, 0.13, 1),
+        "MI1": ("p", "cmp", "vref_s", "tail", 20, 1, 4),
+        "MI2": ("p", "cmd", "tap", "tail", 1, 1, 1),
+        "MEN": ("n", "en_b", "en_core", "vss", 0.3, 0.13, 1),
+        "M1A": ("n", "gate2", "sense", "n1", 1, 2, 1),
+        "M1B": ("n", "n1", "sense", "vss", 1, 2, 1),
+        "M2": ("n", "drain2", "gate2", "sense", 2, 2, 1),
+        "M2E": ("n", "vbp", "en_core", "drain2", 1, 0.5, 1),
+        "MNDA": ("n", "vbn", "vbn", "n3", 1.2, 2, 1),
+        "MNDB": ("n", "n3", "vbn", "vss", 1.2, 2, 1),
+        "MCN": ("n", "vbn", "en_b", "vss", 0.5, 0.13, 1),
+        "MCG": ("n", "gate2", "en_b", "vss", 0.3, 0.13, 1),
+        "MSD": ("n", "start", "sense", "start_s", 4, 1, 1),
+        "MSE": ("n", "start_s", "en_core", "vss", 1, 0.5, 1),
+        "MSIN": ("n", "start_b", "start", "vss", 0.3, 0.13, 1),
+        "MKU": ("n", "vbp", "start", "kick", 0.15, 4, 1),
+        "MKE": ("n", "kick", "en_core", "vss", 0.3, 0.13, 1),
+        "MFN": ("n", "flag", "sense", "fn", 1, 4, 1),
+        "MFV": ("n", "fn", "vbn", "vss", 0.5, 4, 1),
+        "MON": ("n", "bias_ok", "flag", "vss", 0.3, 0.13, 1),
+        "MPD": ("n", "vref", "vbn", "vss", 0.5, 16, 1),
+        "MLD": ("n", "cmd", "cmd", "vss", 10, 2, 2),
+        "MLO": ("n", "cmp", "cmd", "vss", 0.5, 2, 1),
+        "MGN": ("n", "above", "cmp", "vss", 1, 1, 1),
+        "MGD": ("n", "above", "flag", "vss", 0.3, 0.13, 1),
+        "MBN": ("n", "ok_b", "above", "vss", 0.3, 0.13, 1),
+        "MVN": ("n", "vref_ok", "ok_b", "vss", 0.3, 0.13, 1),
+    }
+    # resistor string, XR1 to XR10, tapped for the vref_ok threshold
+    string = [("sense", "r1"), ("r1", "r2"), ("r2", "r3"), ("r3", "r4"), ("r4", "r5"),
+              ("r5", "r6"), ("r6", "r7"), ("r7", "tap"), ("tap", "r9"), ("r9", "vss")]
+    string_length = 63
+    isolation = [("vref", "vref_s", 68)]
+    # top plate first
+    caps = [("vdd", "start", 5), ("start_b", "vss", 5), ("vref_s", "vss", 14)]
+    ports = ["vdd", "vss", "vref", "en_core", "vbp", "vbn", "bias_ok", "vref_ok"]
+
+    pmos = [name for name in table if table[name][0] == "p" and name not in ("MI1", "MI2")]
+    nmos = [name for name in table if table[name][0] == "n" and name not in ("MLD", "MLO")]
+    pair = {"A": table["MLD"][:6] + (2,), "B": table["MLO"][:6] + (1,)}
+    rows = [
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, pmos) + [Tap("n", "vdd")])),
+        ("p", "tail", pack([Tap("n", "tail")] + devices_of(table, ["MI1", "MI2"]), start=6.0)),
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, nmos[:12]) + [Tap("p", "vss")])),
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, nmos[12:]) + [Group("ABA", pair, "vss"), Tap("p", "vss")])),
+        ("res", "vss", pack([Chain([(a, b, string_length) for a, b in string], taps=("tap",)),
+                             Chain([(a, b, length) for a, b, length in isolation])], gap=3.0)),
+        ("cap", "vss", pack([Cap(*cap) for cap in caps], gap=3.0)),
+    ]
+    return Block("bias", rows, ports)
+
+
+def decoupling():
+    # the core's own capacitors and vref filter, top plate first
+    caps = [("vref", "vss", 26), ("vref_f", "vss", 20), ("vbp", "vdd", 30), ("vbn", "vss", 20)]
+    filter_resistor = [("vref", "vref_f", 68)]
+    ports = ["vdd", "vss", "vref", "vref_f", "vbp", "vbn"]
+    rows = [
+        ("res", "vss", pack([Chain(filter_resistor)])),
+        ("cap", "vss", pack([Cap(*cap) for cap in caps], gap=3.0)),
+    ]
+    return Block("decoupling", rows, ports)
+
+
+def ea():
+    table = {
+        "MT": ("p", "tail", "vbp", "vdd", 8, 2, 4),
+        "M1": ("p", "d1", "inp", "tail", 10, 1, 2),
+        "M2": ("p", "out", "inn", "tail", 10, 1, 2),
+        "M3": ("n", "d1", "d1", "vss", 2, 2, 1),
+        "M4": ("n", "out", "d1", "vss", 2, 2, 1),
+    }
+    ports = ["vdd", "vss", "inp", "inn", "vbp", "out"]
+    pair = {"A": table["M1"], "B": table["M2"]}
+    load = {"A": table["M3"], "B": table["M4"]}
+    rows = [
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MT"]) + [Group("dABBAd", pair, "vdd"), Tap("n", "vdd")])),
+        ("n", "vss", pack([Tap("p", "vss"), Group("dABBAd", load, "vss"), Tap("p", "vss")], start=6.0)),
+    ]
+    return Block("ea", rows, ports)
+
+
+def drive_src():
+    table = {
+        "MD": ("n", "in", "in", "vss", 1, 0.5, 1),
+        "MO": ("n", "gp", "in", "vss", 5, 0.5, 5),
+        "MP": ("p", "gp", "gp", "vdd", 0.8, 0.13, 1),
+        "MB": ("p", "gp", "vbp", "vdd", 1, 5, 1),
+        "MR": ("p", "sense", "gp", "vdd", 0.8, 0.13, 1),
+        "MS": ("n", "sense", "vbn", "vss", 0.5, 4, 1),
+    }
+    cells = {"XBF": ("sg13g2_buf_1", {"A": "sense", "X": "active"})}
+    ports = ["vdd", "vss", "in", "gp", "vbp", "vbn", "active"]
+    mirror = {"D": table["MD"], "O": table["MO"]}
+    rows = [
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MP", "MR", "MB"]))),
+        ("n", "vss", pack([Tap("p", "vss"), Group("dOODOOOd", mirror, "vss")] + devices_of(table, ["MS"]))),
+        ("std", "vss", pack(std_of(cells), start=2.0)),
+    ]
+    return Block("drive_src", rows, ports)
+
+
+def drive_snk():
+    table = {
+        "MD1": ("n", "gn", "gn", "s1", 0.15, 0.13, 1),
+        "MR1": ("n", "sense", "gn", "r1", 0.15, 0.13, 1),
+        "MD2": ("n", "s1", "gn", "s2", 0.15, 0.13, 1),
+        "MR2": ("n", "r1", "gn", "r2", 0.15, 0.13, 1),
+        "MD3": ("n", "s2", "gn", "vss", 0.15, 0.13, 1),
+        "MR3": ("n", "r2", "gn", "vss", 0.15, 0.13, 1),
+        "MB": ("n", "gn", "vbn", "vss", 0.5, 10, 1),
+        "MS": ("p", "sense", "vbp", "vdd", 0.5, 4, 1),
+    }
+    cells = {"XIV": ("sg13g2_inv_1", {"A": "sense", "Y": "active"})}
+    ports = ["vdd", "vss", "gn", "vbp", "vbn", "active"]
+    stack = ["MD1", "MR1", "MD2", "MR2", "MD3", "MR3", "MB"]
+    rows = [
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MS"]))),
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, stack))),
+        ("std", "vss", pack(std_of(cells), start=2.0)),
+    ]
+    return Block("drive_snk", rows, ports)
+
+
+def ffwd_cmp(w1=2.0, tail=1.0, name="ffwd_cmp"):
+    table = {
+        "MT": ("p", "tail", "vbp", "vdd", tail, 2, 1),
+        "M1": ("p", "d1", "g1", "tail", w1, 0.5, 1),
+        "M2": ("p", "raw", "g2", "tail", 2, 0.5, 1),
+        "M6": ("p", "mid", "vbp", "vdd", 2, 2, 1),
+        "M3": ("n", "d1", "d1", "vss", 1, 1, 1),
+        "M4": ("n", "raw", "d1", "vss", 1, 1, 1),
+        "M5": ("n", "mid", "raw", "vss", 1, 0.5, 1),
+    }
+    cells = {"XI1": ("sg13g2_inv_1", {"A": "mid", "Y": "out"})}
+    ports = ["vdd", "vss", "g1", "g2", "vbp", "out"]
+    pair = {"A": table["M1"], "B": table["M2"]}
+    load = {"A": table["M3"], "B": table["M4"]}
+    rows = [
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MT"]) + [Group("dABBAd", pair, "vdd")]
+                          + devices_of(table, ["M6"]))),
+        ("n", "vss", pack([Tap("p", "vss"), Group("dABBAd", load, "vss")] + devices_of(table, ["M5"]), start=2.0)),
+        ("std", "vss", pack(std_of(cells), start=2.0)),
+    ]
+    return Block(name, rows, ports)
+
+
+def ffwd_side(name, drive, detector, window):
+    """Feed-forward path of one side; its two comparators are own cells."""
+    segments = 100
+    table = {
+        "XMPC": ("n", "slow", "arm_b", "fb", 1, 0.13, 1),
+        "XML": ("p", "leg", "gate", "vdd", 20, 2, 4),
+        "XMW": ("p", drive, "fire_b", "leg", 2, 0.13, 1),
+    }
+    cells = {
+        "XIA": ("sg13g2_inv_1", {"A": "arm", "Y": "arm_b"}),
+        "XAF": ("sg13g2_and3_1", {"A": detector, "B": window, "C": "arm", "X": "fire"}),
+        "XIF": ("sg13g2_inv_1", {"A": "fire", "Y": "fire_b"}),
+    }
+    # recent level, 4700 um of rhigh as 100 segments, and its capacitor
+    recent = [("fb" if k == 0 else f"s{k}", "slow" if k == segments - 1 else f"s{k + 1}", 47)
+              for k in range(segments)]
+    ports = ["vdd", "vss", "fb", "vbp", drive, "arm", "fire", "slow", detector, window]
+    rows = [
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["XML", "XMW"]))),
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["XMPC"]))),
+        ("std", "vss", pack(std_of(cells), gap=1.6, start=2.0)),
+        ("res", "vss", pack([Chain([("vbp", "gate", 68)], well="vdd"), Chain(recent)], gap=3.0)),
+        ("cap", "vss", pack([Cap("slow", "vss", 36)])),
+    ]
+    return Block(name, rows, ports)
+
+
+def ffwd_src():
+    return ffwd_side("ffwd_src", "drive", "fall", "below")
+
+
+def ffwd_snk():
+    return ffwd_side("ffwd_snk", "gn", "rise", "above")
+
+
+BLOCKS = {"output_stage": output_stage, "bias": bias, "decoupling": decoupling, "ea": ea,
+          "drive_src": drive_src, "drive_snk": drive_snk, "ffwd_cmp": ffwd_cmp,
+          "ffwd_src": ffwd_src, "ffwd_snk": ffwd_snk}
+
+
+def main():
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    if BLOCK:
+        block = BLOCKS[BLOCK]()
+        for net in block.ports:
+            ty = block.port(net)
+            pin(block.cell, 3, block.edge - 0.2, ty, net)
+        options = db.SaveLayoutOptions()
+        options.select_cell(block.cell.cell_index())
+        layout.write(OUTPUT, options)
+        print(f"wrote {OUTPUT} with block {BLOCK}")
+        return
+
+
+main()
