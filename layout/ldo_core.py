@@ -224,6 +224,7 @@ class Mos:
         mid = Y(top / 2)
         for d in drains:
             via(cell, X(d), mid, 1, 2, along="x")
+            box(cell, "Metal1", X(d - 0.145), mid - 0.16, X(d + 0.145), mid + 0.16)
         if len(drains) > 1:
             box(cell, "Metal2", X(drains[0]), mid - 0.145, X(drains[-1]), mid + 0.145)
         drain_x = drains[-1] if self.exit_at is None else drains[self.exit_at]
@@ -315,19 +316,16 @@ class Chain:
     segments is brought out when it is listed in taps.
     """
 
-    def __init__(self, segments, width=0.5, pitch=1.0, taps=(), well=None):
+    def __init__(self, segments, width=0.5, pitch=0.86, taps=(), well=None):
         self.segments, self.width, self.pitch, self.taps, self.well = segments, width, pitch, taps, well
         self.cells = [pcell("rhigh", w=f"{width}u", l=f"{length}u") for _, _, length in segments]
         self.length = max(length for _, _, length in segments)
 
     def extent(self):
-        low, high = -0.65, self.length + 0.65
-        if self.well:
-            low -= 2.2
-        return (low, high)
+        return (-0.65, self.length + 0.65)
 
     def span(self):
-        return (-0.4, (len(self.segments) - 1) * self.pitch + self.width + 0.4)
+        return (-0.4, (len(self.segments) - 1) * self.pitch + self.width + (2.8 if self.well else 0.4))
 
     def draw(self, cell, x, y):
         exits = []
@@ -356,12 +354,14 @@ class Chain:
             else:
                 via(cell, cx, end[1], 1, 2, along="x")
                 exits.append((end[0], cx, end[1], end[2]))
+        # well under the segments, tied beside the last one
         if self.well:
             x1 = x + (len(self.segments) - 1) * self.pitch + self.width
-            box(cell, "NWell", x - 1.0, y - 2.4, x1 + 1.0, y + self.length + 1.0)
+            box(cell, "NWell", x - 1.0, y - 1.0, x1 + 2.4, y + self.length + 1.0)
             tap = Tap("n", self.well, side="down")
-            cell.insert(db.DCellInstArray(tap.cell.cell_index(), db.DTrans(db.DVector(snap(x - 0.2), snap(y - 2.2)))))
-            exits.append((self.well, x + 0.3, y - 1.7, "down"))
+            cell.insert(db.DCellInstArray(tap.cell.cell_index(), db.DTrans(db.DVector(snap(x1 + 0.9), snap(y + 1.0)))))
+            via(cell, x1 + 1.4, y + 1.5, 1, 2)
+            exits.append((self.well, x1 + 1.4, y + 1.5, "down"))
         return exits
 
 
@@ -756,8 +756,25 @@ def output_stage():
     return block
 
 
-def pack(items, gap=0.8, start=0.0):
-    """Place items left to right with a fixed gap between their spans."""
+def pack(items, gap=0.8, start=0.0, tie=None):
+    """Place items left to right with a fixed gap between their spans.
+
+    With tie (kind and net), a tie is placed at both ends and wherever the
+    run since the last one would pass 25 um, to hold the latch-up rules.
+    """
+    if tie:
+        runs, run, width = [], [], 0.0
+        for item in items:
+            x0, x1 = item.span()
+            if run and width + x1 - x0 > 25.0:
+                runs.append(run)
+                run, width = [], 0.0
+            run.append(item)
+            width += x1 - x0 + gap
+        runs.append(run)
+        items = [Tap(*tie)]
+        for run in runs:
+            items += run + [Tap(*tie)]
     placed, x = [], start
     for item in items:
         x0, x1 = item.span()
@@ -835,10 +852,10 @@ def bias():
     nmos = [name for name in table if table[name][0] == "n" and name not in ("MLD", "MLO")]
     pair = {"A": table["MLD"][:6] + (2,), "B": table["MLO"][:6] + (1,)}
     rows = [
-        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, pmos) + [Tap("n", "vdd")])),
-        ("p", "tail", pack([Tap("n", "tail")] + devices_of(table, ["MI1", "MI2"]), start=6.0)),
-        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, nmos[:12]) + [Tap("p", "vss")])),
-        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, nmos[12:]) + [Group("ABA", pair, "vss"), Tap("p", "vss")])),
+        ("p", "vdd", pack(devices_of(table, pmos), tie=("n", "vdd"))),
+        ("p", "tail", pack(devices_of(table, ["MI1", "MI2"]), start=6.0, tie=("n", "tail"))),
+        ("n", "vss", pack(devices_of(table, nmos[:12]), tie=("p", "vss"))),
+        ("n", "vss", pack(devices_of(table, nmos[12:]) + [Group("ABA", pair, "vss")], tie=("p", "vss"))),
         ("res", "vss", pack([Chain([(a, b, string_length) for a, b in string], taps=("tap",)),
                              Chain([(a, b, length) for a, b, length in isolation])], gap=3.0)),
         ("cap", "vss", pack([Cap(*cap) for cap in caps], gap=3.0)),
@@ -934,19 +951,19 @@ def ffwd_cmp(w1=2.0, tail=1.0, name="ffwd_cmp"):
     load = {"A": table["M3"], "B": table["M4"]}
     rows = [
         ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MT"]) + [Group("dABBAd", pair, "vdd")]
-                          + devices_of(table, ["M6"]))),
+                          + devices_of(table, ["M6"]) + [Tap("n", "vdd")])),
         ("n", "vss", pack([Tap("p", "vss"), Group("dABBAd", load, "vss")] + devices_of(table, ["M5"]), start=2.0)),
         ("std", "vss", pack(std_of(cells), start=2.0)),
     ]
     return Block(name, rows, ports)
 
 
-def ffwd_side(name, drive, detector, window):
+def ffwd_side(name, drive, detector, window, leg_width, leg_fingers):
     """Feed-forward path of one side; its two comparators are own cells."""
     segments = 100
     table = {
         "XMPC": ("n", "slow", "arm_b", "fb", 1, 0.13, 1),
-        "XML": ("p", "leg", "gate", "vdd", 20, 2, 4),
+        "XML": ("p", "leg", "gate", "vdd", leg_width, 2, leg_fingers),
         "XMW": ("p", drive, "fire_b", "leg", 2, 0.13, 1),
     }
     cells = {
@@ -969,16 +986,112 @@ def ffwd_side(name, drive, detector, window):
 
 
 def ffwd_src():
-    return ffwd_side("ffwd_src", "drive", "fall", "below")
+    return ffwd_side("ffwd_src", "drive", "fall", "below", 20, 4)
 
 
 def ffwd_snk():
-    return ffwd_side("ffwd_snk", "gn", "rise", "above")
+    return ffwd_side("ffwd_snk", "gn", "rise", "above", 29, 6)
 
 
 BLOCKS = {"output_stage": output_stage, "bias": bias, "decoupling": decoupling, "ea": ea,
           "drive_src": drive_src, "drive_snk": drive_snk, "ffwd_cmp": ffwd_cmp,
           "ffwd_src": ffwd_src, "ffwd_snk": ffwd_snk}
+
+
+# Core: two columns of blocks, ports joined by Metal4 trunks between them
+
+CORE_PORTS = ["vdd", "vddp", "vss", "vssp", "out", "vref", "fb_dn", "fb_up", "en_core", "release",
+              "bias_ok", "vref_ok"]
+PROBES = ["fire_src", "fire_snk", "gp", "gn"]
+POWER_NETS = ["vddp", "vssp", "out"]
+TRUNK_WIDTH = {"vdd": 2.0, "vss": 2.0}
+TRUNK_SPACE = 0.6
+COLUMN_GAP = 3.0
+
+
+def core():
+    ea_cell = ea()
+    comparator = ffwd_cmp(2.0, 1.0, "ffwd_cmp")
+    offset_comparator = ffwd_cmp(2.66, 2.0, "ffwd_cmp_offset")
+    stage = output_stage()
+
+    # block, net map from its ports to the core's nets
+    left = [
+        (bias(), {}),
+        (decoupling(), {}),
+        (ea_cell, {"inp": "vref_f", "inn": "fb_dn", "out": "src_in"}),
+        (drive_src(), {"in": "src_in", "active": "src_active"}),
+        (offset_comparator, {"g1": "src_slow", "g2": "fb_dn", "out": "src_fall"}),
+        (comparator, {"g1": "vref_f", "g2": "fb_dn", "out": "src_below"}),
+        (ffwd_src(), {"fb": "fb_dn", "drive": "src_in", "arm": "arm_src", "fire": "fire_src",
+                      "slow": "src_slow", "fall": "src_fall", "below": "src_below"}),
+    ]
+    right = [
+        (stage, {}),
+        (ea_cell, {"inp": "fb_up", "inn": "vref_f", "out": "gn"}),
+        (drive_snk(), {"active": "snk_active"}),
+        (offset_comparator, {"g1": "fb_up", "g2": "snk_slow", "out": "snk_rise"}),
+        (comparator, {"g1": "fb_up", "g2": "vref_f", "out": "snk_above"}),
+        (ffwd_snk(), {"fb": "fb_up", "arm": "arm_snk", "fire": "fire_snk",
+                      "slow": "snk_slow", "rise": "snk_rise", "above": "snk_above"}),
+    ]
+
+    top = layout.create_cell("ldo_core")
+
+    # trunk positions, one per shared net, between the columns
+    nets = []
+    for block, names in left + right:
+        for port in block.ports:
+            net = names.get(port, port)
+            if net not in nets and net not in POWER_NETS:
+                nets.append(net)
+    left_edge = max(block.edge for block, _ in left)
+    trunk_x, x = {}, left_edge + COLUMN_GAP
+    for net in nets:
+        width = TRUNK_WIDTH.get(net, 0.4)
+        trunk_x[net] = snap(x + width / 2)
+        x += width + TRUNK_SPACE
+    right_edge = x + COLUMN_GAP
+
+    # stack each column from the top, the right one mirrored so that its
+    # ports face the trunks
+    joints = {}
+    for column, mirrored in ((left, False), (right, True)):
+        y = 0.0
+        for block, names in column:
+            bbox = block.cell.dbbox()
+            if mirrored:
+                origin_x = right_edge + block.edge
+                trans = db.DTrans(db.DTrans.M90, db.DVector(snap(origin_x), snap(y - bbox.top)))
+            else:
+                origin_x = 0.0
+                trans = db.DTrans(db.DVector(0.0, snap(y - bbox.top)))
+            top.insert(db.DCellInstArray(block.cell.cell_index(), trans))
+            for port in block.ports:
+                net = names.get(port, port)
+                if net in POWER_NETS:
+                    continue
+                ty = snap(y - bbox.top + block.port(port))
+                edge = origin_x - block.edge if mirrored else block.edge
+                tx = trunk_x[net]
+                wire(top, "Metal3", min(edge, tx) - 0.2, ty, max(edge, tx) + 0.2, ty, TRACK_WIDTH)
+                via(top, tx, ty, 3, 4)
+                joints.setdefault(net, []).append(ty)
+            if block is stage:
+                stage_trans = trans
+            y -= bbox.height() + COLUMN_GAP
+
+    for net, ys in joints.items():
+        wire(top, "Metal4", trunk_x[net], min(ys) - 0.3, trunk_x[net], max(ys) + 0.3, TRUNK_WIDTH.get(net, 0.4))
+
+    # labels: ports and probed nets on their trunks, power nets on their buses
+    for net in CORE_PORTS + PROBES:
+        if net in POWER_NETS:
+            bus = stage.power[net].transformed(stage_trans)
+            pin(top, 5, bus.center().x, bus.center().y, net)
+        else:
+            pin(top, 4, trunk_x[net], max(joints[net]), net)
+    return top
 
 
 def main():
@@ -993,6 +1106,13 @@ def main():
         layout.write(OUTPUT, options)
         print(f"wrote {OUTPUT} with block {BLOCK}")
         return
+
+    top = core()
+    options = db.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    layout.write(OUTPUT, options)
+    bbox = top.dbbox()
+    print(f"wrote {OUTPUT}, ldo_core {bbox.width():.1f} um by {bbox.height():.1f} um")
 
 
 main()
