@@ -5,9 +5,9 @@ CONFIG := signoff/ldo.toml
 BENCHES := iq window codes step_up step_down loop burst startup
 PYTHON ?= python3
 
-.PHONY: all netlists check unit signoff pending blocks demo $(BENCHES)
+.PHONY: all netlists layout picture core check unit signoff pending blocks demo $(BENCHES)
 
-all: netlists
+all: netlists layout
 
 # Generated netlists
 netlists: spice/ldo_ctrl.sp spice/dac.sp
@@ -18,6 +18,21 @@ spice/ldo_ctrl.sp: rtl/ldo_ctrl.sv tools/ctrl_netlist.sh tools/ctrl_spice.py
 spice/dac.sp: tools/gen_dac.py
 	$(PYTHON) tools/gen_dac.py
 
+# Drawn core
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
+
+layout: build/layout/ldo_core.gds
+
+build/layout/ldo_core.gds: layout/ldo_core.py
+	$(KLAYOUT) -r layout/ldo_core.py
+
+picture: build/layout/ldo_core.gds
+	$(KLAYOUT) -r tools/layout_png.py
+
+# DRC, LVS, extraction and the core's own bench
+core: layout
+	signoff run signoff/core.toml -j 2
+
 # Tests: regenerate, compare, unit tests, whole sign-off, open items
 check:
 	tools/ctrl_netlist.sh
@@ -25,6 +40,7 @@ check:
 	git diff --exit-code -- spice/ldo_ctrl.sp spice/dac.sp
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
+	$(MAKE) core
 	$(MAKE) pending
 
 unit:

@@ -55,7 +55,7 @@ def wire(cell, layer, x0, y0, x1, y1, width):
     """Straight wire between two points, horizontal or vertical."""
     half = width / 2
     if abs(y0 - y1) < 1e-6:
-        box(cell, layer, min(x0, x1) - half * 0, y0 - half, max(x0, x1), y0 + half)
+        box(cell, layer, min(x0, x1), y0 - half, max(x0, x1), y0 + half)
     elif abs(x0 - x1) < 1e-6:
         box(cell, layer, x0 - half, min(y0, y1), x0 + half, max(y0, y1))
     else:
@@ -129,7 +129,7 @@ STDCELL_PINS = {
     "sg13g2_inv_1": {"A": (0.48, 1.685, "up"), "Y": (0.97, 1.69, "up")},
     "sg13g2_buf_1": {"A": (0.48, 2.095, "up"), "X": (1.45, 2.5, "up")},
     "sg13g2_and3_1": {"A": (1.405, 0.78, "down"), "B": (1.3, 1.69, "up"),
-                      "C": (1.91, 1.69, "up"), "X": (2.75, 1.255, "up")},
+                      "C": (1.91, 1.69, "up"), "X": (2.75, 1.2, "up")},
     "sg13g2_nor3_1": {"A": (0.48, 1.685, "up"), "B": (1.44, 1.685, "up"),
                       "C": (1.92, 1.685, "down"), "Y": (1.0, 2.52, "up")},
 }
@@ -197,7 +197,6 @@ class Mos:
         return (self.activ[0] - 0.35, self.activ[2] + 0.35)
 
     def draw(self, cell, x, y):
-        local = db.Cell
         sign = -1 if self.flip else 1
         trans = db.DTrans(db.DTrans.M0 if self.flip else db.DTrans.R0, db.DVector(snap(x), snap(y)))
         cell.insert(db.DCellInstArray(self.cell.cell_index(), trans))
@@ -442,9 +441,9 @@ class Group:
 
 
 # A block is a stack of rows, each a list of (item, x), with a wiring
-# channel above, between and below them. Every exit runs on Metal2 to its
-# net's Metal3 track in the next channel, and a net with tracks in several
-# channels is joined by a Metal4 riser to the right of the rows.
+# channel above, between and below them. Every exit drops on Metal2 or rises
+# on Metal4 to its net's Metal3 track in the next channel, and a net with
+# tracks in several channels is joined by a Metal4 riser right of the rows.
 
 class Block:
     def __init__(self, name, rows, ports, wells=None, gaps=None, track_order=None):
@@ -466,9 +465,8 @@ class Block:
             lows, highs = zip(*(item.extent() for item, _ in items))
             extents.append((min(lows), max(highs)))
 
-        # place the rows from the top down, leaving room for the channels
-        # Each channel's nets must be known first, so draw into a scratch
-        # list of exits with the row baselines found on a first pass.
+        # Each channel's nets must be known before the rows can be placed, so
+        # every item is drawn once into a scratch cell for its exits.
         row_exits = []
         for index, (kind, bulk, items) in enumerate(rows):
             exits = []
@@ -492,6 +490,7 @@ class Block:
             if not any(net in nets for nets in channel_nets):
                 raise ValueError(f"{self.name}: port {net} has no exit")
 
+        # place the rows from the top down, leaving room for the channels
         baselines = []
         y = 0.0
         channel_bottom = []
@@ -547,13 +546,12 @@ class Block:
             right = max(right, max(xs))
             if kind == "p":
                 low, high = extents[index]
-                activ = [item for item, _ in items]
                 box(cell, "NWell", min(xs) + 0.05, base + low + 0.3, max(xs) - 0.05, base + high - 0.3)
 
         self.check(verticals)
 
-        # risers for nets in more than one channel, ports last so that they
-        # reach the block's right edge
+        # risers for nets in more than one channel, then ports run out to the
+        # block's right edge
         channels_of = {}
         for (channel, net) in spans:
             channels_of.setdefault(net, []).append(channel)

@@ -59,6 +59,21 @@ At fast_hot the source mirror's own leakage turns MP on inside the window, so th
 
 The plot above is the `burst` bench at tt, code 8, on the schematic netlists (`signoff sim signoff/ldo.toml burst --corner tt`, drawn by `tools/plot_burst.py`). Each feed-forward path carries its step as a relaxation oscillation of about 10 MHz: it fires, drives its device to 10 to 12 mA, releases once the rail has recovered, and fires again. The rail ripples by about 30 mV while a path is active. The sink path's window comparator trips about 8 mV below the measured Vup, so between bursts MN sinks with the rail just inside the window. Both are open design items.
 
+## Layout
+
+The core `ldo_core` is drawn by `layout/ldo_core.py` with klayout.db and the kit's PCells, and `make layout` writes `build/layout/ldo_core.gds`. Each subcircuit is its own cell, a stack of device rows with a wiring channel above, between and below them. The error amplifiers' and comparators' input pairs are common-centroid with dummies (`dABBAd`), and their load mirrors and the source drive's 1:5 mirror are interdigitated. These matched devices are drawn as single-finger units, each a part of its netlist device's width. MP and MN are one 80-finger and one 40-finger PCell, each with a tie bar along its fingers and source and drain buses of Metal3 to Metal5 over their whole length. The two comparators of each feed-forward path are placed as their own cells. The blocks stand in two columns, and their ports meet on Metal4 trunks between the columns, where the core's ports and the probed nets `fire_src`, `fire_snk`, `gp` and `gn` are labelled. `out`, `vddp` and `vssp` are labelled on the output buses.
+
+![Layout of ldo_core](doc/ldo_core.png)
+
+`make core` runs `signoff run signoff/core.toml`, which checks DRC, LVS and extraction of the core and simulates its idle bench (`benches/core_idle.sp`) on the extracted netlist. `make picture` redraws the picture above.
+
+| Check | Result |
+|---|---|
+| DRC, kit deck | 0 errors |
+| LVS | matches with `signoff extract signoff/core.toml`; `lvs` in the run refuses the four `cparasitic` wire loads that `spice/core.sp` still holds (listed in `signoff/pending`) |
+| Size | 260.7 um by 503.5 um (131,240 um2) |
+| Core idle current, extracted, tt | 5.62 uA (own row at most 11.5 uA, the specification's 12 uA less the divider's 0.5 uA budget) |
+
 ## Running it
 
 The project needs the `signoff` command, ngspice, Yosys, Python 3 with NumPy (and pytest for the tests, Matplotlib for the plot) and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
@@ -84,8 +99,9 @@ While working, run one bench at one corner with `make BENCH CORNER=tt` (for exam
 | `spice/` | one subcircuit a file; `ldo.sp` is the top level that every bench includes |
 | `rtl/ldo_ctrl.sv` | control logic; `tools/ctrl_netlist.sh` synthesises it to `spice/ldo_ctrl.sp` |
 | `tools/gen_dac.py` | writes the divider netlist `spice/dac.sp` |
+| `layout/ldo_core.py` | draws the core; `tools/layout_png.py` draws its picture |
 | `benches/` | sign-off benches and `measure.py`, which turns their tables into figures |
 | `benches/blocks/` | block testbenches, run with `benches/blocks/run.sh BENCH CORNER` |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | measurement tests, and the burst profile under `tests/cases/` |
+| `tests/` | measurement tests, the burst profile under `tests/cases/`, and the planted layout fault under `tests/faults/` |
 | `doc/` | design review table and design failures |
