@@ -29,7 +29,7 @@ snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-r
 
 ## Results
 
-All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl` with estimated wire loads) and come from the whole sign-off run, `signoff run signoff/ldo.toml` as `make check` runs it, of the sources as committed. The table names each bench and the codes it ran. Nothing is drawn or extracted yet, and the real-number model is not built, so no figure comes from a layout or the model. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
+All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl` with estimated wire loads) and come from the whole sign-off run, `signoff run signoff/ldo.toml` as `make check` runs it, of the sources as committed. The table names each bench and the codes it ran. The core is drawn (see Layout below), but these benches still simulate its schematic, and the real-number model is not built, so no figure in this table comes from a layout or the model. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench, codes |
 |---|---|---|---|---|---|
