@@ -4,7 +4,7 @@ Readout-burst profile through the whole regulator
 .include supply.inc
 .include rail.inc
 XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
-.options method=gear maxord=2 trtol=1 nodedamping=1
+.options method=gear maxord=2
 
 * burst profile at 5 mA
 .include ../tests/cases/readout_burst.inc

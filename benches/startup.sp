@@ -5,7 +5,7 @@ Start-up from a supply ramp, with a held-up rail and with a low reference
 .include rail.inc
 Vload load_a 0 0
 XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
-.options method=gear maxord=2 trtol=1 nodedamping=1
+.options method=gear maxord=2
 
 .control
 set wr_singlescale

@@ -4,7 +4,7 @@ Load step 0 to 5 mA from the rail settled on its source edge
 .include supply.inc
 .include rail.inc
 XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
-.options method=gear maxord=2 trtol=1 nodedamping=1
+.options method=gear maxord=2
 
 * load step, 100 ns edge
 Vshape shape 0 PWL(0 0 2u 0 2.1u 1)
