@@ -152,3 +152,62 @@ Operating points of the loop bench failed
    23 points of the sign-off run still abort, as do some points of the window
    and codes sweeps near the sink window comparator's threshold, with the
    same NaN from the MOS model.
+
+Proportional feed-forward
+-------------------------
+
+Each entry below comes from a scratch run of the whole regulator on the
+schematic netlists without mismatch, at the corner and code given, unless it
+names a sign-off bench.
+
+MP carried 71 uA with the rail at Vset (fast_hot, code 0)
+   At 85 C the source amplifier left its diode at 56 mV, because its load
+   mirror went into triode before it could sink the input pair's residual
+   current, and the 5u/0.5u mirror after it then drove 250 nA into ``gp``
+   against a 100 nA bleed. A 20 nA bleed on the diode did not move it.
+   Each amplifier now has a PMOS output cascode with its gate at ``vss``,
+   so it cannot hold the diode up, and the diode has a 10 nA bleed. The
+   mirrors on ``gp`` and into the sink fold are stacks of minimum-length
+   devices, which leak about a tenth of a single 0.5 um device with the gate
+   at ``vss``, and the feed-forward mirrors have a series switch that is open
+   while the path is idle. MP now carries 0.7 uA at Vset there.
+
+Window 11 to 16 mV wider than its target (tt and slow_cold, code 15)
+   The bleeds on the diode and the fold cost about 2 mV at the bus, and the
+   load mirror's drain voltages, 85 mV apart, another 2 mV. The diode and
+   fold bleeds were cut to 10 and 8 nA, the cascode widened so that the
+   mirror's drains sit within 30 mV, and the amplifier's M2 made 5 percent
+   wider. Without mismatch the edges then lie within 3.5 mV of target at
+   tt and 6.5 mV at slow_cold, code 15.
+
+Rail 112 mV below Vdown while the buffer held 5 mA (tt, code 15)
+   The first buffer was one pair with W/L of 11 in moderate inversion, so
+   it reached a quarter of its 6 uA tail only at 33 mV of bus error. Its
+   tail also bounds the device current, which must stay below 20 mA at
+   fast_hot, so its gain cannot be raised by the tail alone. The buffer now
+   has a preamplifier with a gain of about two and an output pair of W/L 80
+   on a 10 uA tail. Held on, it carries 5 mA at 15 to 25 mV of bus error and
+   at most 16.3 mA at fast_hot.
+
+Path cycled once the window comparator reset it (tt, code 15)
+   The reset once included the window comparator's inside state. That
+   comparator trips 11 mV beyond the edge, so it reset the path 10 us after
+   the step while MP still carried 2 mA, the rail fell again and the path
+   fired five times. The window comparator now only gates the firing.
+
+Path fired again right after its kick (slow_cold, code 0)
+   The kick lifted the rail back past the buffer's threshold, the replica
+   read a low current, and the path released within 70 ns and fired again.
+   A reset is now refused for about 0.7 us after firing.
+
+Operating points failed at slow_cold
+   With the new core the operating point failed at slow_cold for codes 0,
+   4 and 8, with gmin and source stepping and with the transient op, and
+   every node went to NaN. Which device first returns a NaN is still not
+   known: removing any one feed-forward block, or replacing every rhigh by
+   an ideal resistor, moved the failures to other codes instead of removing
+   them. With a 100 pS shunt at every node (``rshunt=1e10``), node damping
+   and ``noopiter`` every operating point at 3 corners and 5 codes solved,
+   and these options now apply to every sign-off run. ``trtol=1`` was
+   dropped from the transient decks, because it only served the first cut's
+   chatter.

@@ -1,14 +1,15 @@
 # snipe-rail
 
-snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-readout rail of an image sensor. It sits beside the rail's buck converter and stays off while the rail is inside a window of ±25 mV around a coded set point (0.40 to 0.70 V in 20 mV steps). When a readout burst pulls the rail below the window, a PMOS sources current from the supply; when the rail rises above it, an NMOS sinks current to ground. Each device has its own linear loop, and a feed-forward path slews each output gate with switched current when the rail moves faster than that loop can follow. The regulator then carries the step until the buck has caught up.
+snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-readout rail of an image sensor. It sits beside the rail's buck converter and stays off while the rail is inside a window of ±25 mV around a coded set point (0.40 to 0.70 V in 20 mV steps). When a readout burst pulls the rail below the window, a PMOS sources current from the supply; when the rail rises above it, an NMOS sinks current to ground. Each device has its own linear loop, an OTA whose output current is mirrored to the device at a design ratio of about 1:1500 (source) and 1:2000 (sink). When the rail moves faster than that loop can follow, a feed-forward path fires once: a one-shot kick slews the gate to about 5 mA within 40 ns, and a switched buffer on the same divider tap then adds current in proportion to the rail's error until the buck has caught up. The path releases once the buffer's own current, read by a replica, has fallen to about 0.1 mA at the device.
 
 ```
- out ──┬─────────────────────────────────────────────────────┬── out
-       │ ldo_dac: 36-tap rhigh string, two one-hot muxes     │ ldo_core
+ out ──┬─────────────────────────────────────────────────────────┬── out
+       │ ldo_dac: 36-tap rhigh string, two one-hot muxes         │ ldo_core
        ├── fb_dn ──> ea ──> drive_src ──> gp ──> MP (vddp to out)
-       │                        ^ ffwd_src: fall + window comparators, 5 uA leg
-       └── fb_up ──> ea ──> drive_snk ──> gn ──> MN (out to vssp)
-                                ^ ffwd_snk: rise + window comparators, 7 uA leg
+       │                      ^ ffwd_src: detector, window comparator, latch,
+       │                        kick, preamplified buffer, replica release
+       └── fb_up ──> ea ──> drive_snk (fold) ──> gn ──> MN (out to vssp)
+                              ^ ffwd_snk: the same, folded into gn
        each side's activity clamps the other side's gate off
  code, en ──> ldo_ctrl ──> sel, sel_b, en_core, release
  bias ──> vbp, vbn; bias_ok, vref_ok ──> ldo_ctrl
