@@ -132,9 +132,11 @@ STDCELL_PINS = {
                       "C": (1.91, 1.69, "up"), "X": (2.75, 1.2, "up")},
     "sg13g2_nor3_1": {"A": (0.48, 1.685, "up"), "B": (1.44, 1.685, "up"),
                       "C": (1.92, 1.685, "down"), "Y": (1.0, 2.52, "up")},
+    "sg13g2_nand2_1": {"A": (1.435, 1.685, "up"), "B": (0.475, 1.685, "up"), "Y": (0.96, 2.6, "up")},
+    "sg13g2_nor2_1": {"A": (0.515, 1.685, "up"), "B": (1.41, 1.685, "down"), "Y": (1.41, 2.75, "up")},
 }
 STDCELL_WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_buf_1": 1.92, "sg13g2_and3_1": 3.36,
-                 "sg13g2_nor3_1": 2.4}
+                 "sg13g2_nor3_1": 2.4, "sg13g2_nand2_1": 1.92, "sg13g2_nor2_1": 1.92}
 STDCELL_HEIGHT = 3.78
 
 
@@ -262,6 +264,7 @@ class Tap:
         else:
             self.cell = layout.cell("well_tie") or well_tie(size)
         self.side = side or ("up" if kind == "n" else "down")
+        self.width = size
 
     def extent(self):
         return (-self.size, 0.0) if self.kind == "n" else (0.0, self.size)
@@ -399,24 +402,29 @@ class Group:
     """Matched devices drawn as units in a pattern such as 'dABBAd'.
 
     Each letter is one unit of the device that letters maps it to, whose
-    width is split evenly among its units; d is a dummy tied to rail.
+    width is split evenly among its units; d is a dummy tied to rail, and t
+    a well or substrate tie on rail that keeps a long group within reach.
     """
 
     def __init__(self, pattern, devices, rail, gap=0.7):
-        counts = {letter: pattern.count(letter) for letter in set(pattern) if letter != "d"}
+        counts = {letter: pattern.count(letter) for letter in set(pattern) if letter not in "dt"}
         self.units = []
         reference = None
         for letter in pattern:
-            if letter == "d":
-                self.units.append(None)
+            if letter in "dt":
+                self.units.append(letter)
                 continue
             kind, drain, gate, source, w, l, ng = devices[letter]
             unit_w = snap(w / counts[letter])
-            unit = Mos(kind, drain, gate, source, unit_w, l)
-            reference = reference or (kind, unit_w, l)
+            unit_ng = ng // counts[letter] if ng % counts[letter] == 0 else 1
+            unit = Mos(kind, drain, gate, source, unit_w, l, max(1, unit_ng))
+            reference = reference or (kind, unit_w, l, max(1, unit_ng))
             self.units.append(unit)
-        kind, unit_w, l = reference
-        self.units = [unit or Mos(kind, rail, rail, rail, unit_w, l) for unit in self.units]
+        kind, unit_w, l, unit_ng = reference
+        tie = "n" if kind == "p" else "p"
+        self.units = [Mos(kind, rail, rail, rail, unit_w, l, unit_ng) if unit == "d" else
+                      Tap(tie, rail, side="up" if kind == "p" else "down") if unit == "t" else unit
+                      for unit in self.units]
         self.gap = gap
 
     def extent(self):
@@ -876,16 +884,19 @@ def decoupling():
 def ea():
     table = {
         "MT": ("p", "tail", "vbp", "vdd", 8, 2, 4),
-        "M1": ("p", "d1", "inp", "tail", 10, 1, 2),
-        "M2": ("p", "out", "inn", "tail", 10, 1, 2),
-        "M3": ("n", "d1", "d1", "vss", 2, 2, 1),
-        "M4": ("n", "out", "d1", "vss", 2, 2, 1),
+        "M1": ("p", "d1", "inp", "tail", 20, 0.5, 4),
+        "M2": ("p", "o1", "inn", "tail", 21, 0.5, 4),
+        "M3": ("n", "d1", "d1", "vss", 5, 6, 1),
+        "M4": ("n", "o1", "d1", "vss", 5, 6, 1),
+        "MC": ("p", "out", "vss", "o1", 8, 0.5, 2),
     }
     ports = ["vdd", "vss", "inp", "inn", "vbp", "out"]
     pair = {"A": table["M1"], "B": table["M2"]}
     load = {"A": table["M3"], "B": table["M4"]}
     rows = [
         ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MT"]) + [Group("dABBAd", pair, "vdd"), Tap("n", "vdd")])),
+        # give the cascode a well of its own, tied to its source
+        ("p", "o1", pack([Tap("n", "o1")] + devices_of(table, ["MC"]), start=6.0)),
         ("n", "vss", pack([Tap("p", "vss"), Group("dABBAd", load, "vss"), Tap("p", "vss")], start=6.0)),
     ]
     return Block("ea", rows, ports)
@@ -893,19 +904,31 @@ def ea():
 
 def drive_src():
     table = {
-        "MD": ("n", "in", "in", "vss", 1, 0.5, 1),
-        "MO": ("n", "gp", "in", "vss", 5, 0.5, 5),
+        "MD1": ("n", "in", "in", "d1", 1, 0.13, 1),
+        "MD2": ("n", "d1", "in", "vss", 1, 0.13, 1),
+        "MO1": ("n", "gp", "in", "o1", 5, 0.13, 5),
+        "MO2": ("n", "o1", "in", "vss", 5, 0.13, 5),
+        "MBI": ("n", "in", "vbn", "vss", 0.3, 30, 1),
+        "MDF": ("n", "drive", "drive", "vss", 4, 0.5, 2),
+        "MOF": ("n", "gp", "drive", "f1", 16, 0.5, 8),
+        "MSW": ("n", "f1", "fire", "vss", 4, 0.13, 2),
         "MP": ("p", "gp", "gp", "vdd", 0.8, 0.13, 1),
         "MB": ("p", "gp", "vbp", "vdd", 1, 5, 1),
         "MR": ("p", "sense", "gp", "vdd", 0.8, 0.13, 1),
         "MS": ("n", "sense", "vbn", "vss", 0.5, 4, 1),
     }
     cells = {"XBF": ("sg13g2_buf_1", {"A": "sense", "X": "active"})}
-    ports = ["vdd", "vss", "in", "gp", "vbp", "vbn", "active"]
-    mirror = {"D": table["MD"], "O": table["MO"]}
+    ports = ["vdd", "vss", "in", "drive", "gp", "vbp", "vbn", "fire", "active"]
+    upper = {"D": table["MD1"], "O": table["MO1"]}
+    lower = {"D": table["MD2"], "O": table["MO2"]}
+    boost = {"D": table["MDF"], "O": table["MOF"]}
     rows = [
         ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MP", "MR", "MB"]))),
-        ("n", "vss", pack([Tap("p", "vss"), Group("dOODOOOd", mirror, "vss")] + devices_of(table, ["MS"]))),
+        ("n", "vss", pack([Tap("p", "vss"), Group("dOODOOOd", upper, "vss"), Tap("p", "vss"),
+                           Group("dOODOOOd", lower, "vss"), Tap("p", "vss")])),
+        ("n", "vss", pack([Tap("p", "vss"), Group("dOODOOOODOOd", boost, "vss"), Tap("p", "vss")]
+                          + devices_of(table, ["MSW", "MS"]) + [Tap("p", "vss")] + devices_of(table, ["MBI"])
+                          + [Tap("p", "vss")])),
         ("std", "vss", pack(std_of(cells), start=2.0)),
     ]
     return Block("drive_src", rows, ports)
@@ -913,34 +936,51 @@ def drive_src():
 
 def drive_snk():
     table = {
-        "MD1": ("n", "gn", "gn", "s1", 0.15, 0.13, 1),
-        "MR1": ("n", "sense", "gn", "r1", 0.15, 0.13, 1),
-        "MD2": ("n", "s1", "gn", "s2", 0.15, 0.13, 1),
-        "MR2": ("n", "r1", "gn", "r2", 0.15, 0.13, 1),
-        "MD3": ("n", "s2", "gn", "vss", 0.15, 0.13, 1),
-        "MR3": ("n", "r2", "gn", "vss", 0.15, 0.13, 1),
+        "MD1": ("n", "in", "in", "d1", 1, 0.13, 1),
+        "MD2": ("n", "d1", "in", "vss", 1, 0.13, 1),
+        "MO1": ("n", "fold", "in", "o1", 1, 0.13, 1),
+        "MO2": ("n", "o1", "in", "vss", 1, 0.13, 1),
+        "MBI": ("n", "in", "vbn", "vss", 0.3, 30, 1),
+        "MDF": ("n", "drive", "drive", "vss", 4, 0.5, 2),
+        "MOF": ("n", "fold", "drive", "f1", 3, 0.5, 2),
+        "MSW": ("n", "f1", "fire", "vss", 2, 0.13, 1),
+        "MPD": ("p", "fold", "fold", "vdd", 3, 0.3, 1),
+        "MPO": ("p", "gn", "fold", "vdd", 6, 0.3, 2),
+        "MBF": ("p", "fold", "vbp", "vdd", 0.3, 20, 1),
+        "MG1": ("n", "gn", "gn", "s1", 0.15, 0.13, 1),
+        "MG2": ("n", "s1", "gn", "s2", 0.15, 0.13, 1),
+        "MG3": ("n", "s2", "gn", "vss", 0.15, 0.13, 1),
         "MB": ("n", "gn", "vbn", "vss", 0.5, 10, 1),
+        "MR1": ("n", "sense", "gn", "r1", 0.15, 0.13, 1),
+        "MR2": ("n", "r1", "gn", "r2", 0.15, 0.13, 1),
+        "MR3": ("n", "r2", "gn", "vss", 0.15, 0.13, 1),
         "MS": ("p", "sense", "vbp", "vdd", 0.5, 4, 1),
     }
     cells = {"XIV": ("sg13g2_inv_1", {"A": "sense", "Y": "active"})}
-    ports = ["vdd", "vss", "gn", "vbp", "vbn", "active"]
-    stack = ["MD1", "MR1", "MD2", "MR2", "MD3", "MR3", "MB"]
+    ports = ["vdd", "vss", "in", "drive", "gn", "vbp", "vbn", "fire", "active"]
+    upper = {"D": table["MD1"], "O": table["MO1"]}
+    lower = {"D": table["MD2"], "O": table["MO2"]}
+    boost = {"D": table["MDF"], "O": table["MOF"]}
+    fold = {"D": table["MPD"], "O": table["MPO"]}
+    stack = ["MG1", "MR1", "MG2", "MR2", "MG3", "MR3", "MB"]
     rows = [
-        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MS"]))),
-        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, stack))),
+        ("p", "vdd", pack([Group("dODOODOd", fold, "vdd")] + devices_of(table, ["MBF", "MS"]), tie=("n", "vdd"))),
+        ("n", "vss", pack([Tap("p", "vss"), Group("dDOODd", upper, "vss"), Group("dDOODd", lower, "vss"),
+                           Tap("p", "vss"), Group("dDODODODd", boost, "vss"), Tap("p", "vss")])),
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, stack + ["MSW", "MBI"]) + [Tap("p", "vss")])),
         ("std", "vss", pack(std_of(cells), start=2.0)),
     ]
     return Block("drive_snk", rows, ports)
 
 
-def ffwd_cmp(w1=2.0, tail=1.0, name="ffwd_cmp"):
+def ffwd_cmp():
     table = {
-        "MT": ("p", "tail", "vbp", "vdd", tail, 2, 1),
-        "M1": ("p", "d1", "g1", "tail", w1, 0.5, 1),
-        "M2": ("p", "raw", "g2", "tail", 2, 0.5, 1),
-        "M6": ("p", "mid", "vbp", "vdd", 2, 2, 1),
-        "M3": ("n", "d1", "d1", "vss", 1, 1, 1),
-        "M4": ("n", "raw", "d1", "vss", 1, 1, 1),
+        "MT": ("p", "tail", "vbp", "vdd", 2, 2, 1),
+        "M1": ("p", "d1", "g1", "tail", 8, 1, 4),
+        "M2": ("p", "raw", "g2", "tail", 6, 1, 3),
+        "M6": ("p", "mid", "vbp", "vdd", 1, 2, 1),
+        "M3": ("n", "d1", "d1", "vss", 2, 3, 1),
+        "M4": ("n", "raw", "d1", "vss", 2, 3, 1),
         "M5": ("n", "mid", "raw", "vss", 1, 0.5, 1),
     }
     cells = {"XI1": ("sg13g2_inv_1", {"A": "mid", "Y": "out"})}
@@ -948,52 +988,113 @@ def ffwd_cmp(w1=2.0, tail=1.0, name="ffwd_cmp"):
     pair = {"A": table["M1"], "B": table["M2"]}
     load = {"A": table["M3"], "B": table["M4"]}
     rows = [
-        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MT"]) + [Group("dABBAd", pair, "vdd")]
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MT"]) + [Group("dABABABAd", pair, "vdd")]
                           + devices_of(table, ["M6"]) + [Tap("n", "vdd")])),
-        ("n", "vss", pack([Tap("p", "vss"), Group("dABBAd", load, "vss")] + devices_of(table, ["M5"]), start=2.0)),
+        ("n", "vss", pack([Tap("p", "vss"), Group("dABBAd", load, "vss")] + devices_of(table, ["M5"])
+                          + [Tap("p", "vss")], start=2.0)),
         ("std", "vss", pack(std_of(cells), start=2.0)),
     ]
-    return Block(name, rows, ports)
+    return Block("ffwd_cmp", rows, ports)
 
 
-def ffwd_side(name, drive, detector, window, leg_width, leg_fingers):
-    """Feed-forward path of one side; its two comparators are own cells."""
+def ffwd_buf():
+    table = {
+        "MTA": ("p", "lega", "gate", "vdd", 8, 2, 4),
+        "MSA": ("p", "taila", "en_b", "lega", 1, 0.13, 1),
+        "MT": ("p", "leg", "gate", "vdd", 40, 2, 8),
+        "MS": ("p", "tail", "en_b", "leg", 4, 0.13, 1),
+        "MA1": ("p", "pa", "inp", "taila", 22, 0.5, 11),
+        "MA2": ("p", "pb", "inn", "taila", 20, 0.5, 10),
+        "MDA": ("n", "pa", "pa", "vss", 3, 1, 1),
+        "MXA": ("n", "pa", "pb", "vss", 1, 1, 1),
+        "MDB": ("n", "pb", "pb", "vss", 3, 1, 1),
+        "MXB": ("n", "pb", "pa", "vss", 1, 1, 1),
+        "M1": ("p", "d1", "pb", "tail", 40, 0.5, 20),
+        "M2": ("p", "out", "pa", "tail", 40, 0.5, 20),
+        "M3": ("n", "d1", "d1", "vss", 4, 1, 1),
+        "M4": ("n", "out", "d1", "vss", 4, 1, 1),
+    }
+    ports = ["vdd", "vss", "inp", "inn", "vbp", "en_b", "out"]
+    preamp = {"A": table["MA1"], "B": table["MA2"]}
+    loads = {"A": table["MDA"], "B": table["MXA"], "C": table["MDB"], "D": table["MXB"]}
+    pair = {"A": table["M1"], "B": table["M2"]}
+    mirror = {"A": table["M3"], "B": table["M4"]}
+    rows = [
+        ("p", "vdd", pack(devices_of(table, ["MTA", "MSA", "MT", "MS"]), tie=("n", "vdd"))),
+        ("p", "vdd", pack([Tap("n", "vdd"), Group("dABABABAtBABABABtABABABAd", preamp, "vdd"), Tap("n", "vdd")])),
+        ("p", "vdd", pack([Tap("n", "vdd"), Group("dABBAABBtAABBAAtBBAABBAd", pair, "vdd"), Tap("n", "vdd")])),
+        ("n", "vss", pack([Group("dACABDCACd", loads, "vss"), Group("dABBAd", mirror, "vss")], tie=("p", "vss"))),
+        ("res", "vss", pack([Chain([("vbp", "gate", 68)], well="vdd")])),
+    ]
+    return Block("ffwd_buf", rows, ports)
+
+
+def ffwd_logic():
+    cells = {
+        "XS": ("sg13g2_and3_1", {"A": "det", "B": "win", "C": "arm", "X": "set"}),
+        "XBL": ("sg13g2_buf_1", {"A": "low_sense", "X": "low"}),
+        "XLB": ("sg13g2_buf_1", {"A": "late", "X": "late_b"}),
+        "XYB": ("sg13g2_nand2_1", {"A": "fire", "B": "late_b", "Y": "young_b"}),
+        "XYI": ("sg13g2_inv_1", {"A": "young_b", "Y": "young"}),
+        "XH": ("sg13g2_nor2_1", {"A": "young", "B": "set", "Y": "hold"}),
+        "XRL": ("sg13g2_nand2_1", {"A": "low", "B": "hold", "Y": "low_b"}),
+        "XR": ("sg13g2_nand2_1", {"A": "low_b", "B": "arm", "Y": "reset"}),
+        "XQ": ("sg13g2_nor2_1", {"A": "reset", "B": "fire_n", "Y": "fire"}),
+        "XQN": ("sg13g2_nor2_1", {"A": "set", "B": "fire", "Y": "fire_n"}),
+        "XFB": ("sg13g2_inv_1", {"A": "fire", "Y": "fire_b"}),
+        "XDB": ("sg13g2_buf_1", {"A": "delay", "X": "delay_b"}),
+        "XK": ("sg13g2_nand2_1", {"A": "fire", "B": "delay_b", "Y": "kick_b"}),
+        "XP": ("sg13g2_nand2_1", {"A": "arm", "B": "fire_b", "Y": "pre"}),
+    }
+    ports = ["vdd", "vss", "det", "win", "arm", "low_sense", "fire", "fire_b", "kick_b", "pre"]
+    first = ["XS", "XBL", "XLB", "XYB", "XYI", "XH", "XRL"]
+    second = ["XR", "XQ", "XQN", "XFB", "XDB", "XK", "XP"]
+    # split the one-shot delay into five segments
+    late = [("fire_b" if k == 0 else f"y{k}", "late" if k == 4 else f"y{k + 1}", 68) for k in range(5)]
+    rows = [
+        ("std", "vss", pack(std_of(cells, first), gap=1.6, tie=("p", "vss"))),
+        ("std", "vss", pack(std_of(cells, second), gap=1.6, tie=("p", "vss"))),
+        ("res", "vss", pack([Chain(late), Chain([("fire_b", "delay", 68)])], gap=3.0)),
+        ("cap", "vss", pack([Cap("late", "vss", 26), Cap("delay", "vss", 14)], gap=3.0)),
+    ]
+    return Block("ffwd_logic", rows, ports)
+
+
+def ffwd_side(name):
+    """Devices of one side's feed-forward that are not in its shared cells."""
     segments = 100
     table = {
-        "XMPC": ("n", "slow", "arm_b", "fb", 1, 0.13, 1),
-        "XML": ("p", "leg", "gate", "vdd", leg_width, 2, leg_fingers),
-        "XMW": ("p", drive, "fire_b", "leg", 2, 0.13, 1),
-    }
-    cells = {
-        "XIA": ("sg13g2_inv_1", {"A": "arm", "Y": "arm_b"}),
-        "XAF": ("sg13g2_and3_1", {"A": detector, "B": window, "C": "arm", "X": "fire"}),
-        "XIF": ("sg13g2_inv_1", {"A": "fire", "Y": "fire_b"}),
+        "MPC": ("n", "slow", "pre", "fb", 1, 0.13, 1),
+        "MK": ("p", "kick_leg", "kick_gate", "vdd", 12, 2, 6),
+        "MKS": ("p", "drive", "kick_b", "kick_leg", 2, 0.13, 1),
+        "MZ": ("n", "drive", "fire_b", "vss", 0.5, 0.13, 1),
+        "MR": ("n", "low_sense", "drive", "vss", 4, 0.5, 2),
+        "MRP": ("p", "low_sense", "vbp", "vdd", 0.5, 5, 1),
     }
     # recent level, 4700 um of rhigh as 100 segments, and its capacitor
     recent = [("fb" if k == 0 else f"s{k}", "slow" if k == segments - 1 else f"s{k + 1}", 47)
               for k in range(segments)]
-    ports = ["vdd", "vss", "fb", "vbp", drive, "arm", "fire", "slow", detector, window]
+    ports = ["vdd", "vss", "fb", "vbp", "drive", "slow", "pre", "fire_b", "kick_b", "low_sense"]
     rows = [
-        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["XML", "XMW"]))),
-        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["XMPC"]))),
-        ("std", "vss", pack(std_of(cells), gap=1.6, start=2.0)),
-        ("res", "vss", pack([Chain([("vbp", "gate", 68)], well="vdd"), Chain(recent)], gap=3.0)),
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MK", "MKS", "MRP"]) + [Tap("n", "vdd")])),
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["MPC", "MZ", "MR"]) + [Tap("p", "vss")])),
+        ("res", "vss", pack([Chain([("vbp", "kick_gate", 68)], well="vdd"), Chain(recent)], gap=3.0)),
         ("cap", "vss", pack([Cap("slow", "vss", 36)])),
     ]
     return Block(name, rows, ports)
 
 
 def ffwd_src():
-    return ffwd_side("ffwd_src", "drive", "fall", "below", 20, 4)
+    return ffwd_side("ffwd_src")
 
 
 def ffwd_snk():
-    return ffwd_side("ffwd_snk", "gn", "rise", "above", 29, 6)
+    return ffwd_side("ffwd_snk")
 
 
 BLOCKS = {"output_stage": output_stage, "bias": bias, "decoupling": decoupling, "ea": ea,
-          "drive_src": drive_src, "drive_snk": drive_snk, "ffwd_cmp": ffwd_cmp,
-          "ffwd_src": ffwd_src, "ffwd_snk": ffwd_snk}
+          "drive_src": drive_src, "drive_snk": drive_snk, "ffwd_cmp": ffwd_cmp, "ffwd_buf": ffwd_buf,
+          "ffwd_logic": ffwd_logic, "ffwd_src": ffwd_src, "ffwd_snk": ffwd_snk}
 
 
 # Core: two columns of blocks, ports joined by Metal4 trunks between them
@@ -1009,29 +1110,41 @@ COLUMN_GAP = 3.0
 
 def core():
     ea_cell = ea()
-    comparator = ffwd_cmp(2.0, 1.0, "ffwd_cmp")
-    offset_comparator = ffwd_cmp(2.66, 2.0, "ffwd_cmp_offset")
+    comparator = ffwd_cmp()
+    logic = ffwd_logic()
+    buffer = ffwd_buf()
     stage = output_stage()
+
+    def side(prefix, fb):
+        return {"fb": fb, "drive": f"ff_{prefix}", "slow": f"{prefix}_slow", "pre": f"{prefix}_pre",
+                "fire_b": f"{prefix}_fire_b", "kick_b": f"{prefix}_kick_b", "low_sense": f"{prefix}_low_sense"}
+
+    def latch(prefix, detector, window):
+        return {"det": detector, "win": window, "arm": f"arm_{prefix}", "fire": f"fire_{prefix}",
+                "low_sense": f"{prefix}_low_sense", "fire_b": f"{prefix}_fire_b",
+                "kick_b": f"{prefix}_kick_b", "pre": f"{prefix}_pre"}
 
     # block, net map from its ports to the core's nets
     left = [
         (bias(), {}),
         (decoupling(), {}),
         (ea_cell, {"inp": "vref_f", "inn": "fb_dn", "out": "src_in"}),
-        (drive_src(), {"in": "src_in", "active": "src_active"}),
-        (offset_comparator, {"g1": "src_slow", "g2": "fb_dn", "out": "src_fall"}),
+        (drive_src(), {"in": "src_in", "drive": "ff_src", "fire": "fire_src", "active": "src_active"}),
+        (comparator, {"g1": "src_slow", "g2": "fb_dn", "out": "src_fall"}),
         (comparator, {"g1": "vref_f", "g2": "fb_dn", "out": "src_below"}),
-        (ffwd_src(), {"fb": "fb_dn", "drive": "src_in", "arm": "arm_src", "fire": "fire_src",
-                      "slow": "src_slow", "fall": "src_fall", "below": "src_below"}),
+        (logic, latch("src", "src_fall", "src_below")),
+        (buffer, {"inp": "vref_f", "inn": "fb_dn", "en_b": "src_fire_b", "out": "ff_src"}),
+        (ffwd_src(), side("src", "fb_dn")),
     ]
     right = [
         (stage, {}),
-        (ea_cell, {"inp": "fb_up", "inn": "vref_f", "out": "gn"}),
-        (drive_snk(), {"active": "snk_active"}),
-        (offset_comparator, {"g1": "fb_up", "g2": "snk_slow", "out": "snk_rise"}),
+        (ea_cell, {"inp": "fb_up", "inn": "vref_f", "out": "snk_in"}),
+        (drive_snk(), {"in": "snk_in", "drive": "ff_snk", "fire": "fire_snk", "active": "snk_active"}),
+        (comparator, {"g1": "fb_up", "g2": "snk_slow", "out": "snk_rise"}),
         (comparator, {"g1": "fb_up", "g2": "vref_f", "out": "snk_above"}),
-        (ffwd_snk(), {"fb": "fb_up", "arm": "arm_snk", "fire": "fire_snk",
-                      "slow": "snk_slow", "rise": "snk_rise", "above": "snk_above"}),
+        (logic, latch("snk", "snk_rise", "snk_above")),
+        (buffer, {"inp": "fb_up", "inn": "vref_f", "en_b": "snk_fire_b", "out": "ff_snk"}),
+        (ffwd_snk(), side("snk", "fb_up")),
     ]
 
     top = layout.create_cell("ldo_core")
@@ -1065,15 +1178,24 @@ def core():
                 origin_x = 0.0
                 trans = db.DTrans(db.DVector(0.0, snap(y - bbox.top)))
             top.insert(db.DCellInstArray(block.cell.cell_index(), trans))
-            for port in block.ports:
-                net = names.get(port, port)
-                if net in POWER_NETS:
-                    continue
-                ty = snap(y - bbox.top + block.port(port))
+            ports = [(snap(y - bbox.top + block.port(port)), names.get(port, port)) for port in block.ports]
+            ports = sorted((ty, net) for ty, net in ports if net not in POWER_NETS)
+            for index, (ty, net) in enumerate(ports):
                 edge = origin_x - block.edge if mirrored else block.edge
                 tx = trunk_x[net]
-                wire(top, "Metal3", min(edge, tx) - 0.2, ty, max(edge, tx) + 0.2, ty, TRACK_WIDTH)
-                via(top, tx, ty, 3, 4)
+                # The right column crosses to its trunks on Metal5, because
+                # its joints can fall level with the left column's Metal3.
+                # Its turns alternate between two columns to keep their
+                # Metal4 pads apart.
+                if mirrored:
+                    turn = edge - 1.0 - 0.8 * (index % 2)
+                    wire(top, "Metal3", turn - 0.2, ty, edge + 0.2, ty, TRACK_WIDTH)
+                    via(top, turn, ty, 3, 5)
+                    wire(top, "Metal5", tx - 0.2, ty, turn + 0.2, ty, TRACK_WIDTH)
+                    via(top, tx, ty, 4, 5)
+                else:
+                    wire(top, "Metal3", min(edge, tx) - 0.2, ty, max(edge, tx) + 0.2, ty, TRACK_WIDTH)
+                    via(top, tx, ty, 3, 4)
                 joints.setdefault(net, []).append(ty)
             if block is stage:
                 stage_trans = trans

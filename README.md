@@ -61,7 +61,7 @@ The plot above is the `burst` bench at tt, code 8, on the schematic netlists (`s
 
 ## Layout
 
-The core `ldo_core` is drawn by `layout/ldo_core.py` with klayout.db and the kit's PCells, and `make layout` writes `build/layout/ldo_core.gds`. Each subcircuit is its own cell, a stack of device rows with a wiring channel above, between and below them. The error amplifiers' and comparators' input pairs are common-centroid with dummies (`dABBAd`), and their load mirrors and the source drive's 1:5 mirror are interdigitated. These matched devices are drawn as single-finger units, each a part of its netlist device's width. MP and MN are one 80-finger and one 40-finger PCell, each with a tie bar along its fingers and source and drain buses of Metal3 to Metal5 over their whole length. The two comparators of each feed-forward path are placed as their own cells. The blocks stand in two columns, and their ports meet on Metal4 trunks between the columns, where the core's ports and the probed nets `fire_src`, `fire_snk`, `gp` and `gn` are labelled. `out`, `vddp` and `vssp` are labelled on the output buses.
+The core `ldo_core` is drawn by `layout/ldo_core.py` with klayout.db and the kit's PCells, and `make layout` writes `build/layout/ldo_core.gds`. Each subcircuit is its own cell, a stack of device rows with a wiring channel above, between and below them. The input pairs of the error amplifiers, the comparators and the feed-forward buffers are common-centroid with dummies, and the long ones carry well ties between their units. Their load mirrors and the drives' diodes and mirrors are interdigitated, the stacked diode and mirror of each drive as two matched groups. These matched devices are drawn as units, each a share of its netlist device's width and fingers. The error amplifier's output cascode sits in an n-well of its own, because its bulk is its source. MP and MN are one 80-finger and one 40-finger PCell, each with a tie bar along its fingers and source and drain buses of Metal3 to Metal5 over their whole length. The comparators, the latch and one-shot (`ffwd_logic`) and the buffer (`ffwd_buf`) of each feed-forward path are placed as their own cells beside the path's remaining devices. The blocks stand in two columns, and their ports meet on Metal4 trunks between the columns. The left column reaches its trunks on Metal3 and the right column on Metal5, so that joints at the same height never touch. The core's ports and the probed nets `fire_src`, `fire_snk`, `gp` and `gn` are labelled on the trunks, and `out`, `vddp` and `vssp` on the output buses.
 
 ![Layout of ldo_core](doc/ldo_core.png)
 
@@ -71,8 +71,8 @@ The core `ldo_core` is drawn by `layout/ldo_core.py` with klayout.db and the kit
 |---|---|
 | DRC, kit deck | 0 errors |
 | LVS | matches with `signoff extract signoff/core.toml`; `lvs` in the run refuses the four `cparasitic` wire loads that `spice/core.sp` still holds (listed in `signoff/pending`) |
-| Size | 260.7 um by 503.5 um (131,240 um2) |
-| Core idle current, extracted, tt | 5.62 uA (own row at most 11.5 uA, the specification's 12 uA less the divider's 0.5 uA budget) |
+| Size | 270.9 um by 759.2 um (205,660 um2) |
+| Core idle current, extracted, tt | 6.04 uA (own row at most 11.5 uA, the specification's 12 uA less the divider's 0.5 uA budget) |
 
 ## Running it
 
