@@ -188,3 +188,176 @@ made yet is marked open.
        gone high, and fails the run otherwise.
      - Measurement tests, and the start-up bench: ``ready_us`` 6.5 us at
        tt.
+
+Review of the revised plan and of the proportional feed-forward
+---------------------------------------------------------------
+
+Findings T1 to T9 and U1 to U4 come from the review of the first cut and of the revised plan. The proportional feed-forward departs from the revised plan in a few points (its own diode per buffer, a preamplified buffer, no reset by the window comparator, a minimum hold, the operating-point options), and those changes were reviewed by hand calculation and three single-device runs by a reviewer who had no part in them, giving V1 to V5. Results name the run. The whole sign-off run is the schematic run of the sources as committed, at the corner and code given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and result so far
+   * - T1
+     - Runs aborted with 'timestep too small' and every node NaN: loop
+       points, window sweeps, the codes sweep, the burst at slow_cold and
+       several step runs.
+     - fatal
+     - Proportional feed-forward, so no path chatters. Every run uses a 100
+       pS node shunt, node damping and noopiter, because with the new core
+       the operating point failed at slow_cold for most codes (design
+       failures list). The loop bench holds the rail through 1 kH from a
+       swept source.
+     - Whole sign-off of the schematic: window, codes, iq and 22 of 24 loop
+       points complete. Open: step_up fast_hot code 15, step_down tt code 15,
+       the slow_cold burst and the 2 mA loop points at slow_cold and fast_hot
+       code 15 still abort. The device that first returns a NaN is not yet
+       known.
+   * - T1a
+     - DC sweeps held the rail through 1 ohm, so a path switching milliamps
+       at its trip left the sweep without a DC solution, and the codes deck
+       wrote no table per code.
+     - fatal
+     - The rail is held through 1 mohm in every DC sweep, and the codes deck
+       names its tables codes_{$c}.txt.
+     - Whole sign-off: all 180 window runs and the codes sweep give figures;
+       code steps 20.10 to 20.42 mV at tt.
+   * - T2
+     - The sink OTA's output left its range below MN's 2 mA gate level at
+       slow_cold and pulled current out of gn.
+     - serious
+     - The sink amplifier and buffer feed NMOS diodes folded through a PMOS
+       mirror into gn, so neither output rises above about 0.5 V and neither
+       can draw current from gn.
+     - Loop bench at slow_cold, code 0 and 15, 1 mA: the sink OTA carries 17
+       to 21 percent of its tail. The 2 mA points abort or give no figure, so
+       the row stays open.
+   * - T3
+     - The fixed hold current ran as a 10 MHz relaxation oscillation with
+       about 30 mV of ripple.
+     - fatal
+     - Proportional buffer switched on by the detector, kick at firing,
+       release by replica current after a 0.7 us minimum hold.
+     - Own rows fires_5ma and hold_ripple: one firing at slow_cold and
+       fast_hot code 0, but 2 and 4 firings at tt and 22 to 87 mV of ripple
+       on the measured definition, so both stay open.
+   * - T4
+     - The comparators' 1 um2 pairs gave about 6 mV of offset sigma, beyond
+       the half-window at the rail.
+     - serious
+     - Comparator pairs of 8 and 6 um2 with 6 um2 loads, about 1.7 mV sigma,
+       for the 11 mV threshold.
+     - Own rows below_margin, above_margin and static_fires from 30 samples
+       (window bench); see the pending list for each corner's figure.
+   * - T5
+     - Edges and idle current were read from net currents, in which one
+       device cancels the other.
+     - serious
+     - Edges from each device's own 10 uA at its own pin; idle current with
+       each device's current added.
+     - Measurement tests with a device conducting inside the window and with
+       a collapsed window.
+   * - T6
+     - The OTA's 2 um by 2 um load mirror added about 1.5 mV at the input.
+     - serious
+     - Load devices of 5u/6u (30 um2) and a pair of W/L 40 at 10 um2.
+     - Window rows at 3 sigma, code 15; see the pending list.
+   * - T7
+     - The loop bench printed a figure when one loop failed, and could not
+       see a saturated OTA.
+     - serious
+     - The run fails if either loop gives no figure, if an OTA carries more
+       than 60 percent of its tail (from the bus error), or if the phase at
+       200 Hz is beyond 30 degrees.
+     - Measurement tests of the loop bench; the 2 mA points fail this check
+       or abort.
+   * - T8
+     - fast_hot: the source OTA left its diode at 50 mV, the mirror leaked
+       hundreds of nA into gp, and MP carried 71 uA at Vset.
+     - fatal
+     - Output cascode on each OTA, 10 nA bleed on each diode, stacked
+       minimum-length mirrors, series switches in the feed-forward mirrors.
+     - Scratch window sweep without mismatch, fast_hot, code 0: MP 0.7 uA and
+       MN 0.09 uA at Vset. The burst at fast_hot still reads 152.6 mV and 937
+       ns inside the window, so function stays open.
+   * - T9
+     - The whole CI took about an hour, and one burst run over 20 minutes.
+     - serious
+     - No chatter, trtol dropped from the transient decks.
+     - Step runs take 20 to 60 s and the burst at tt 151 s in single-bench
+       runs. The CI log prints each configuration's wall time.
+   * - U1
+     - Releasing the buffer at 1 mA would leave the linear loop 22 mV short,
+       and the path would cycle.
+     - fatal
+     - Release at 50 nA of replica current, about 0.1 mA at the device. The
+       window comparator does not end a path, because it trips 11 mV beyond
+       the edge (change reviewed, V5).
+     - Own rows fires_5ma and fires_1ma; open where more than one firing
+       remains.
+   * - U2
+     - A PMOS-input sink buffer saturates below MN's 2 mA gate level at
+       slow_cold.
+     - fatal
+     - The sink buffer's diode is folded into gn like the linear path's.
+     - Row overshoot at slow_cold: 56.7 mV from the sink edge, 137 mV from
+       the source edge, so the row stays open.
+   * - U3
+     - At firing the bus is only 7 to 18 mV past vref, so the buffer alone
+       delivers a fraction of its tail.
+     - serious
+     - One-shot kick of 3 uA for about 40 ns into the buffer's diode, and a
+       preamplifier of gain two before the buffer's output pair.
+     - Row undershoot: 39.3 and 56.4 mV at slow_cold, codes 0 and 15.
+   * - U4
+     - A 100 nA bleed on gn or on the diode node costs 9 to 13 mV at the rail
+       at code 15.
+     - serious
+     - Diode bleeds of 10 nA, fold bleed 8 nA, gn bleed 25 nA; the leakage
+       margin sits behind the mirrors, and the OTA's M2 is 5 percent wider to
+       cancel the rest.
+     - Without mismatch the edges lie within 3.5 mV of target at tt and 6.5
+       mV at slow_cold, code 15 (scratch window sweep). Window rows at 3
+       sigma are in the pending list.
+   * - V1
+     - fast_hot: the unswitched linear mirrors leak about 10 nA per um with
+       the gate at vss, multiplied by 2080 into MN and about 300 into MP.
+     - serious
+     - None needed for the drawn sizes: the stacked minimum-length devices
+       leak far less than the single 1u/1u device of the estimate.
+     - Does not hold as estimated: scratch window sweep at fast_hot, code 0,
+       without mismatch, MN 0.09 uA and MP 0.7 uA at Vset.
+   * - V2
+     - A 100 pS shunt at every node sets the idle nodes of the switched
+       buffer and can start the self-biased reference without its start-up
+       circuit.
+     - serious
+     - Not fixed yet. The option stays because every operating point failed
+       at slow_cold without it; giving each floating node a real idle clamp
+       and a start-up test with the start-up circuit disabled are open.
+     - Open, listed in the pending list.
+   * - V3
+     - The proportional error at 5 mA is 56 mV at the rail at slow_cold, code
+       15, against 25 mV budgeted.
+     - minor
+     - Budget counted per code at the rail; the undershoot row holds on the
+       measured runs.
+     - Row undershoot at slow_cold, code 15: 56.4 mV.
+   * - V4
+     - The detector's time constant falls to about 16.5 us at fast_hot, below
+       the plan's 20 us.
+     - minor
+     - Not changed yet. A shorter time constant only makes the detector less
+       sensitive.
+     - Open, listed in the pending list.
+   * - V5
+     - The buffer reaches 9.1 mA, not 10 mA, at slow_cold, code 15.
+     - minor
+     - Not changed. A 5 mA step needs less. The sink side's current at MN's
+       10 mA gate level is not yet measured.
+     - Open, listed in the pending list.

@@ -30,35 +30,26 @@ snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-r
 
 ## Results
 
-All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl` with estimated wire loads) and come from the whole sign-off run, `signoff run signoff/ldo.toml` as `make check` runs it, of the sources as committed. The table names each bench and the codes it ran. The core is drawn (see Layout below), but these benches still simulate its schematic, and the real-number model is not built, so no figure in this table comes from a layout or the model. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
+All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl` with estimated wire loads) and come from one whole sign-off run of the sources as committed, `signoff run signoff/ldo.toml`, which ended SIGNOFF OPEN in 20 minutes on 8 shared cores. The core is drawn (see Layout below), but these benches still simulate its schematic, and the real-number model is not built, so no figure here comes from a layout or the model. Every window figure is the mean plus or minus three sigma of 30 mismatch samples. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench, codes |
-|---|---|---|---|---|---|
-| Quiescent current | at most 12 uA (stretch 8) | 7.17 uA | not required | not required | `iq`, codes 0 and 15 (6.14 uA at 15) |
-| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 30.1 mV at code 0, aborted at code 15 | 33.7 mV | 91.6 mV at code 0, none at code 15 | `step_up`, codes 0 and 15 |
-| Overshoot above Vup, 5 to 0 mA | at most 100 mV | 39.7 mV at code 15, aborted at code 0 | aborted at both codes | 36.4 mV at code 0, none at code 15 | `step_down`, codes 0 and 15 |
-| Phase margin, 0.1 to 2 mA | at least 50 degrees | 84.7 (source), 90.1 (sink) at code 0, 0.1 mA; other points aborted | aborted | aborted | `loop`, codes 0 and 15 |
-| Vdown error, mean and 3 sigma | within 20 mV | -6.0 to 13.9 mV (code 0), up to 25.7 mV (code 15), 27 of 30 samples | up to 21.2 mV, 24 to 26 of 30 | 37.6 to 63.1 mV (code 0), 5 to 26 of 30 | `window`, codes 0 and 15 |
-| Vup error, mean and 3 sigma | within 20 mV | -8.9 to 16.4 mV (code 0), up to 25.3 mV (code 15), 27 of 30 samples | up to 29.0 mV, 24 to 26 of 30 | up to 34.6 mV, 5 to 26 of 30 | `window`, codes 0 and 15 |
-| Code steps | 15 to 25 mV | aborted | not required | not required | `codes`, all 16 codes |
-| Burst excursion outside the window | at most 100 mV | 36.9 mV | aborted at 28.7 us | 120 mV | `burst`, code 8 |
-| Overlap of the two devices | at most 10 uA | 10.3 uA, under 1 ns | aborted | 20.8 uA | `burst`, code 8 |
-| Start-up to bias within 10 percent | at most 50 us | 6.5 us | 9.1 us | 3.8 us | `startup`, code 8 |
+| Row | Limit | tt | slow_cold | fast_hot | Met | Bench, codes |
+|---|---|---|---|---|---|---|
+| Quiescent current | at most 12 uA (stretch 8) | 7.60 uA (6.82 at code 15) | not required | not required | yes | `iq`, codes 0 and 15 |
+| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 53.3, 79.0 mV | 39.3, 56.4 mV | 57.0 mV, code 15 no figure | no | `step_up`, codes 0 and 15 |
+| Overshoot above Vup, 5 to 0 mA | at most 100 mV | 125.9 mV, code 15 aborted | 137.1, 83.6 mV | 127.9, 65.6 mV | no | `step_down`, codes 0 and 15 |
+| Phase margin, 0.1 to 2 mA | at least 50 degrees | 43.7 (sink, code 15, 0.1 mA) to 94.6 | 13.6 (sink, code 15, 0.1 mA) to 108.7 | 72.9 to 91.6 | no | `loop`, 8 of 24 points give no figure |
+| Vdown error | within 20 mV | -9.1 to 13.4 mV | -10.3 to 12.2 mV | -14.4 to 18.2 mV | no, 10 of 180 runs give no value | `window`, codes 0 and 15 |
+| Vup error | within 20 mV | up to 19.1 mV | up to 22.8 mV | up to 13.0 mV | no | `window`, codes 0 and 15 |
+| Code steps | 15 to 25 mV | 20.10 to 20.42 mV | not required | not required | yes | `codes`, all 16 codes |
+| Burst excursion outside the window | at most 100 mV | 81.9 mV | aborted at 3.4 us | 152.6 mV | tt only | `burst`, code 8 |
+| Overlap of the two devices | at most 10 uA | 6.9 uA | aborted | 39.8 uA | no | `burst`, code 8 |
+| Start-up to bias within 10 percent | at most 50 us | 4.1 to 26.3 us over the corners | | | yes | `startup`, code 8 |
 
-The project's own rows from the design review, with the same runs:
-
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Conduction inside the window (burst) | at most 300 ns | 145 ns | aborted | 0 ns |
-| Rebound above Vup after 5 mA and 1 mA steps | at most 0 mV | -49.8 mV, -51.0 mV at code 0 | -54.6 mV, -54.6 mV | none at code 15 |
-| MP current back into a ramping supply, rail held at 0.70 V | at most 10 uA | 38 uA | 1.7 uA | 494 uA |
-| MN current with vref at 0.20 V, code 15 | at most 10 uA | 3.6 nA | 1.2 nA | 115 nA |
-
-At fast_hot the source mirror's own leakage turns MP on inside the window, so the source edge lies above Vset and the window collapses. Several runs stop with 'timestep too small' when the MOS model returns a NaN at a feed-forward event or near the sink window comparator's threshold. Both are described in the design failures and the design review under `doc/`.
+The project's own rows, from the same run, are listed with their figures in `signoff/pending` where they are not met. The sink `vref` comparator's current with `vref` at 0.20 V is met at every corner (at most 0.12 uA). No detector fires with a static bus in any sample that completes.
 
 ![Rail and device currents over the burst profile, tt, code 8](doc/burst_tt.png)
 
-The plot above is the `burst` bench at tt, code 8, on the schematic netlists (`signoff sim signoff/ldo.toml burst --corner tt`, drawn by `tools/plot_burst.py`). Each feed-forward path carries its step as a relaxation oscillation of about 10 MHz: it fires, drives its device to 10 to 12 mA, releases once the rail has recovered, and fires again. The rail ripples by about 30 mV while a path is active. The sink path's window comparator trips about 8 mV below the measured Vup, so between bursts MN sinks with the rail just inside the window. Both are open design items.
+The plot above is the `burst` bench at tt, code 8, from the same run (drawn by `tools/plot_burst.py`). Each load edge fires its path once or twice: the kick takes the device to about 10 mA for 40 ns, and the buffer then follows the rail's error down as the buck catches up, without the relaxation oscillation of the first cut. When the load falls, the rail crosses the whole window before the sink path fires, because the sink's window comparator trips about 11 mV beyond Vup, and it rises up to 80 mV above Vup. At slow_cold the burst run stops at 3.4 us with 'timestep too small'. The design failures and the design review under `doc/` describe the open items.
 
 ## Layout
 
