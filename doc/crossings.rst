@@ -105,8 +105,11 @@ its corners.
 Open items
 ----------
 
-Nothing in the circuits was changed for the crossings. The rows below miss at
-a crossing and are open. Each stays in the configuration as a row.
+The table above comes from ``make crossings`` on the sources with the
+proportional feed-forward, which ended SIGNOFF FAIL in 11 minutes with 11 of
+17 rows met. Nothing in the circuits was changed for the crossings. The rows
+below miss at a crossing and are open. Each stays in the configuration as a
+row.
 
 .. list-table::
    :header-rows: 1
@@ -118,32 +121,20 @@ a crossing and are open. Each stays in the configuration as a row.
    * - bias
      - slow_fast_passives, fast_slow_passives
      - Bias unit 413 nA (PMOS) and 392 nA (NMOS) at slow_fast_passives, 128
-       and 143 nA at fast_slow_passives, against 228 to 277 nA at the three
-       sign-off corners and a limit of 250 nA within 25 percent.
+       and 143 nA at fast_slow_passives, against a limit of 250 nA within
+       25 percent.
      - The reference sets its current as a VGS across rhigh. At the sign-off
        corners the MOS and rhigh corners move the current in opposite
        directions, and at the crossings they add. Every tail, leg and bleed
        that is fed from the bias follows.
    * - regulator
-     - fast_slow_passives
-     - No window figure at either code. At the set point the regulator
-       sources a net 64 uA at code 0 and 86 uA at code 15. At code 15 it
-       sources more than 10 uA over the whole sweep, so the measurement
-       finds no source edge. At code 0 the source current stays near 18 uA
-       up to 46 mV above the set point, where the net current steps to
-       -95 uA, so both edges fall on one rail voltage and no sink edge is
-       found.
-     - MP conducts inside the window from the source mirror's leakage, as at
-       fast_hot, and here the bleed that must hold the mirror off is half its
-       tt value because the bias is.
-   * - regulator
-     - fast_hot_low_supply
-     - Vdown 46.6 mV (code 0) and 56.8 mV (code 15) above target. Vup is
-       within 10 mV.
-     - The same leakage moves the source edge up, as at fast_hot with the
-       high supply, so the low supply is not the cause.
+     - slow_fast_passives (both codes), fast_slow_passives (code 15)
+     - No window figure: the static-bus transient after the edge sweep
+       stops with 'timestep too small' in its operating point.
+     - The same operating-point failure as in 10 of the 180 window runs of
+       the sign-off, whose cause is not yet found (design failures list).
 
-The divider and the control logic meet every row at all six corners. The bias
-reference's flags, its ``vref_ok`` threshold (0.238 to 0.277 V) and its
-start-up (at most 8.7 us) hold at every corner, and at slow_fast_passives the
-window lies within 8 mV of its targets at both codes.
+At fast_hot_low_supply the window now lies within 0.8 mV of its targets at
+both codes, because the gate drives no longer leak at 85 C. Earlier, with the
+first cut's drives, Vdown there sat 46.6 and 56.8 mV above target. The divider
+and the control logic meet every row at all six corners.
