@@ -76,7 +76,7 @@ Run the main job, the readout-burst profile at tt and code 8, with a plot of the
 make demo
 ```
 
-Run the tests (regenerate the netlists, the measurement tests, the whole sign-off, then the open items). The whole sign-off takes about an hour on eight cores, most of it in the window sweeps and the burst runs:
+Run the tests (regenerate the netlists and the layout, the unit tests, the sign-off of every configuration in `signoff/`, the rule script on the drawn core, then the open items). On a clean clone with eight cores `.ci/run` took 19 minutes, of which `signoff/ldo.toml` took 17 and `signoff/core.toml` 1.5. `make unit` alone takes about 10 s:
 
 ```
 make check
@@ -84,7 +84,7 @@ make check
 
 While working, run one bench at one corner with `make BENCH CORNER=tt` (for example `make step_up CORNER=slow_cold`), and the block testbenches of the bias, the divider and the control logic with `make blocks CORNER=tt`.
 
-Run each block's shortest bench at the three sign-off corners and at the crossings that the specification's ranges allow (about 2.5 minutes, outside CI). The results and the open items are in the crossings document under `doc/`, whose tables the same target renews:
+Run each block's shortest bench at the three sign-off corners and at the crossings that the specification's ranges allow (about 11 minutes with two jobs, outside CI). The results and the open items are in the crossings document under `doc/`, whose tables the same target renews:
 
 ```
 make crossings
