@@ -28,8 +28,11 @@ def main(argv):
     figure, (rail_axes, current_axes) = plt.subplots(
         2, 1, sharex=True, figsize=(7, 4.2), dpi=100, height_ratios=[3, 2])
     rail_axes.plot(time_us, measure.column(table, "v(out)") * 1e3, lw=0.8, color="k")
-    for edge in (vdown, vup):
+    for edge, label in ((vdown, "Vdown"), (vup, "Vup")):
         rail_axes.axhline(edge * 1e3, lw=0.6, ls="--", color="tab:gray")
+        rail_axes.annotate(label, (time_us[-1], edge * 1e3), fontsize=7,
+                           ha="right", va="bottom", color="tab:gray")
+    rail_axes.set_title("burst profile, tt, code 8", fontsize=8)
     rail_axes.set_ylabel("rail (mV)")
     current_axes.plot(time_us, measure.column(table, "v(load_a)") * 1e3,
                       lw=0.6, color="tab:gray", label="load")
