@@ -669,8 +669,8 @@ class Power:
             for k in range(rows):
                 vy = (bus[0] + bus[1]) / 2 + (k - (rows - 1) / 2) * 0.48
                 box(cell, "Via2", X(s - 0.095), Y(vy - 0.095), X(s + 0.095), Y(vy + 0.095))
-            # a PMOS's well tie is its source, so its bar joins every source strap
-            if is_source and self.flip:
+            # a PMOS whose well is its source has its tie bar joined to every source strap
+            if is_source and self.flip and self.bulk == self.source:
                 box(cell, "Via1", X(s - 0.095), Y(tie_y + 0.5 - 0.095), X(s + 0.095), Y(tie_y + 0.5 + 0.095))
 
         # buses, Metal3 to Metal5 with via arrays along their length
@@ -707,8 +707,8 @@ class Power:
         via(cell, X(tap_x), Y(sum(drain_bus) / 2), 2, 3)
         exits.append((self.drain, X(tap_x), Y(sum(drain_bus) / 2), toward_drain))
 
-        # a substrate tie leaves at its left end for its own net
-        if not self.flip:
+        # a tie on a net of its own leaves at its left end
+        if self.bulk != self.source:
             tx = self.x0 + 0.35
             via(cell, X(tx), Y(tie_y + 0.5), 1, 2)
             exits.append((self.bulk, X(tx), Y(tie_y + 0.5), toward_source))
@@ -719,14 +719,17 @@ class Power:
 
 def output_stage():
     # MP and MN, netlist sizes
-    mp = ("p", "out", "gp", "vddp", "vddp", 240, 0.13, 80)
+    mp = ("p", "out", "gp", "vddp", "mp_well", 240, 0.13, 80)
     mn = ("n", "out", "gn", "vssp", "vss", 80, 0.13, 40)
     # name: kind, drain, gate, source, w, l
     small = {
-        "MCP": ("p", "gp", "arm_src", "vdd", 2, 0.13),
+        "MCP": ("p", "gp", "arm_src", "mp_well", 2, 0.13),
         "MCN": ("n", "gn", "clamp_n", "vss", 2, 0.13),
         "MG": ("p", "gp", "vddp", "out", 2, 0.13),
+        "WV": ("p", "mp_well", "out", "vdd", 8, 0.13),
+        "WO": ("p", "mp_well", "vdd", "out", 2, 0.13),
     }
+    well_cap = Mos("p", "mp_well", "vss", "mp_well", 10, 8, ng=2)
     cells = {
         "XIR": ("sg13g2_inv_1", {"A": "release", "Y": "release_b"}),
         "XAS": ("sg13g2_nor3_1", {"A": "release_b", "B": "snk_active", "C": "fire_snk", "Y": "arm_src"}),
@@ -746,9 +749,11 @@ def output_stage():
 
     power_p = Power(*mp[:4], mp[4], *mp[5:])
     power_n = Power(*mn[:4], mn[4], *mn[5:])
+    # MP's own well also holds its switch, the gate guard, the gate clamp and
+    # the well capacitor, with a second tie among them
     rows = [
-        ("p", "vddp", [(power_p, 0.0), (mos("MG"), 46.0)]),
-        ("p", "vdd", [(Tap("n", "vdd"), 0.0), (mos("MCP"), 3.0)]),
+        ("p", "mp_well", [(power_p, 0.0)] + pack([mos("WV"), mos("WO"), mos("MG"), mos("MCP"),
+                                                   Tap("n", "mp_well"), well_cap], start=46.0)),
         ("n", "vss", [(power_n, 0.0), (mos("MCN"), 26.0), (Tap("p", "vss"), 29.0)]),
         ("std", "vss", [(std("XIR"), 0.0), (std("XAS"), 3.5), (std("XAN"), 8.0), (std("XIN"), 12.5)]),
     ]
