@@ -110,11 +110,13 @@ made yet is marked open.
        back into ``vdd``.
      - minor
      - A PMOS from ``out`` to ``gp``, gated by ``vddp``, holds ``gp`` at the
-       rail while the supply is below it.
-     - Start-up bench, held-rail case, figure ``reverse_ua`` (own row):
-       38 uA at tt, unmet. The guard keeps the channel off, and the
-       current is MP's drain junction to its well, forward biased while
-       ``vdd`` is below the rail. A well switch is not built yet.
+       rail while the supply is below it. MP sits in a well of its own,
+       switched to the higher of ``vdd`` and ``out``, and the ``gp`` clamp
+       returns to that well, so neither MP's drain junction nor its channel
+       conducts backwards.
+     - Start-up bench, held-rail case, figure ``reverse_ua`` (own row,
+       schematic): 2.19 uA at tt, 1.99 uA at slow_cold, 0.60 uA at fast_hot,
+       met. It was 498.5 uA at fast_hot before the well switch.
    * - R12
      - The step benches started at Vset, so the detector fired near Vdown
        plus 3 mV and the undershoot read 23 mV low.
@@ -337,10 +339,14 @@ Findings T1 to T9 and U1 to U4 come from the review of the first cut and of the 
        buffer and can start the self-biased reference without its start-up
        circuit.
      - serious
-     - Not fixed yet. The option stays because every operating point failed
-       at slow_cold without it; giving each floating node a real idle clamp
-       and a start-up test with the start-up circuit disabled are open.
-     - Open, listed in the pending list.
+     - Holds, and worse than stated: the shunt also moved the window edges
+       by up to 7 mV at slow_cold. The sign-off now runs on KLU, where every
+       operating point at slow_cold solves with a 1 pS shunt, so the shunt
+       is back at 1 pS (1 pA at 1 V against bleeds of 8 nA or more). A
+       start-up case with the start-up circuit disabled is still open.
+     - Window bench at slow_cold, codes 0, 4, 8 and 15, no mismatch, KLU and
+       1 pS: every sweep completes, Vup error 5.1 mV at code 15 against
+       12.5 mV with 100 pS. The start-up case is listed in the pending list.
    * - V3
      - The proportional error at 5 mA is 56 mV at the rail at slow_cold, code
        15, against 25 mV budgeted.

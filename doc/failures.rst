@@ -211,3 +211,51 @@ Operating points failed at slow_cold
    and these options now apply to every sign-off run. ``trtol=1`` was
    dropped from the transient decks, because it only served the first cut's
    chatter.
+
+Runs that stopped with every node at NaN
+   A debug build of ngspice 45.2, with a check after each linear solve, named
+   the first node to run away. In the window sweep at tt, code 0, sample 3,
+   the second Newton iteration of the sweep's first point moved the node
+   between the PMOS devices of the output stage's ``sg13g2_nor3_1`` (``XAS``)
+   from 0.32 V to 3e11 V, and the next iteration returned NaN from the MOS
+   model at every node. Other failing runs started the same way at a stack
+   node of another standard cell (``XAN``, the one-shot's gates). The kit's
+   PSP model limits no Newton step, so nothing holds such a node back. A DC
+   sweep solves its first point by a plain Newton iteration from zero before
+   any gmin stepping, and ngspice's node damping acts only at ``.op`` and
+   transient operating points, so the stepping that followed began from NaN
+   and failed too. A transient step rejected after NaN also keeps the NaN.
+   With the KLU solver the same first point solved, as did the six other
+   window runs at tt that had failed, the step-down run at tt, code 15, and
+   the burst at slow_cold (scratch reruns of the sign-off's own run folders).
+   The sign-off now runs on KLU. At fast_hot, code 15, four window sweeps in
+   60 and the step-up bench's own edge sweep still stopped, each at the grid
+   point where an activity flag sat halfway through its switching (the
+   source flag's inverter at 0.7 V in a 0.05-step sweep). The same point
+   failed from below and from above, with steps of 1 and of 0.05, so Newton
+   cannot reach it at all. Allowing 400 iterations at each sweep point
+   (``itl2``) rescued three of them, and a second sweep on a grid half a step
+   over, which the edge sweep now runs when the first stops early, rescued
+   the rest (scratch reruns of the same samples).
+
+Window edges moved by the node shunt (slow_cold, code 15)
+   The 100 pS shunt at every node (``rshunt=1e10``) drew about 50 pA from each
+   node of the drives and the folds, which run on 8 to 25 nA bleeds. It put
+   Vup 12.5 mV above its target and Vdown 1.3 mV above its own, against 5.1 and
+   -5.4 mV with a 1 pS shunt (``signoff sim ... window --corner slow_cold
+   --samples 0``, KLU). With KLU every operating point at slow_cold solved at
+   1 pS, so the shunt went back to 1 pS.
+
+MP fed a ramping supply from the held rail (startup, fast_hot)
+   MP's bulk sat on ``vddp``, so with the supply below the rail its drain
+   junction to the well conducted 498.5 uA. A well switch alone (the well on
+   the higher of ``vdd`` and ``out``) still left 221.9 uA, because the gate
+   clamp, returned to ``vdd``, pulled ``gp`` down toward the low supply and MP
+   conducted backwards through its channel. Returning the clamp's bulk alone
+   to the well left 140.5 uA. The clamp's source and bulk, MP's bulk and the
+   ``gp`` pull-up now sit on the switched well, which is fed from ``vdd`` so
+   that the clamp's charge stays out of MP's own pin. The clamp's edge then
+   kicked the light well by about 12 mV, a 4 uA spike of 0.2 ns in ``vddp``.
+   A PMOS gate of 80 square micrometres on the well (``XCW``) took the peak
+   to 2.19 uA at tt and 0.60 uA at fast_hot. Its gate leakage adds 6 nA to the quiescent
+   current at tt.
