@@ -232,8 +232,7 @@ Runs that stopped with every node at NaN
    60 and the step-up bench's own edge sweep still stopped, each at the grid
    point where an activity flag sat halfway through its switching (the
    source flag's inverter at 0.7 V in a 0.05-step sweep). The same point
-   failed from below and from above, with steps of 1 and of 0.05, so Newton
-   cannot reach it at all. Allowing 400 iterations at each sweep point
+   failed from below and from above, with steps of 1 and of 0.05. Allowing 400 iterations at each sweep point
    (``itl2``) rescued three of them, and a second sweep on a grid half a step
    over, which the edge sweep now runs when the first stops early, rescued
    the rest (scratch reruns of the same samples).
