@@ -27,6 +27,10 @@ TAIL_SHARE_MAX = 0.60     # largest share of its tail that an OTA may carry
 SLOPE_FACTOR = 1.3        # weak-inversion slope of the OTA's input pair
 LOW_PHASE_DEG = 30.0      # loop gain's phase limit at the lowest frequency
 BOLTZMANN_OVER_Q = 8.617333e-5
+DETECT_FALL_S = 2e-6      # rail steps of the detect deck
+DETECT_RISE_S = 10e-6
+DETECT_STEP_V = 40e-3     # least rail move that counts as the deck's step
+DETECT_PROMPT_S = 500e-9  # an expected firing comes this soon after its step
 
 
 class MeasureError(Exception):
@@ -477,6 +481,60 @@ def bench_loop(folder):
         emit("pm_deg", margin)
 
 
+def bench_detect(folder):
+    table = read_table(os.path.join(folder, "detect.txt"))
+    time = column(table, "time")
+    rail = column(table, "v(out)")
+    half = np.mean(column(table, "vdd_v")) / 2
+
+    # judge from shortly after arming
+    release = column(table, "release_v") > half
+    if not np.any(release):
+        raise MeasureError("the paths never armed")
+    start = time[np.argmax(release)] + STATIC_SETTLE_S
+    if start >= DETECT_FALL_S:
+        raise MeasureError(f"the paths armed at {start * 1e6:.2f} us, after the falling step")
+    judged = time >= start
+    if not np.all(release[judged]):
+        raise MeasureError("the paths did not stay armed")
+    if time[-1] <= DETECT_RISE_S:
+        raise MeasureError(f"run ends before the rising step at {DETECT_RISE_S} s")
+
+    # check that the rail followed both steps
+    quiet = judged & (time < DETECT_FALL_S)
+    falling = (time >= DETECT_FALL_S) & (time < DETECT_RISE_S)
+    rising = time >= DETECT_RISE_S
+    level = np.mean(rail[quiet])
+    if np.min(rail[falling]) > level - DETECT_STEP_V:
+        raise MeasureError(f"the rail fell only {(level - np.min(rail[falling])) * 1e3:.1f} mV")
+    if np.max(rail[rising]) < level + DETECT_STEP_V:
+        raise MeasureError(f"the rail rose only {(np.max(rail[rising]) - level) * 1e3:.1f} mV")
+
+    # count each path's firings in each window, a path high at the start included
+    fires, prompt = {}, {}
+    for path, step in (("src", DETECT_FALL_S), ("snk", DETECT_RISE_S)):
+        high = column(table, f"fire_{path}_v")[judged] > half
+        edges = high & np.concatenate(([True], ~high[:-1]))
+        edge_times = time[judged][edges]
+        fires[path] = {"quiet": int(np.count_nonzero(edge_times < DETECT_FALL_S)),
+                       "fall": int(np.count_nonzero((edge_times >= DETECT_FALL_S)
+                                                    & (edge_times < DETECT_RISE_S))),
+                       "rise": int(np.count_nonzero(edge_times >= DETECT_RISE_S))}
+        prompt[path] = np.any((edge_times >= step) & (edge_times < step + DETECT_PROMPT_S))
+
+    # Take an expected firing only within DETECT_PROMPT_S of its step, because a
+    # later one can come from a drifted recent level. It is then neither missed
+    # nor wrong.
+    missed = int(not prompt["src"]) + int(not prompt["snk"])
+    wrong = (fires["src"]["quiet"] + fires["snk"]["quiet"]
+             + fires["snk"]["fall"] + fires["src"]["rise"])
+    for path in ("src", "snk"):
+        for window in ("fall", "rise"):
+            emit(f"fires_{path}_{window}", fires[path][window])
+    emit("missed_fires", missed)
+    emit("wrong_fires", wrong)
+
+
 BENCHES = {
     "iq": bench_iq,
     "window": bench_window,
@@ -486,6 +544,7 @@ BENCHES = {
     "burst": bench_burst,
     "startup": bench_startup,
     "loop": bench_loop,
+    "detect": bench_detect,
 }
 
 

@@ -500,3 +500,86 @@ def test_burst_bench_fails_without_its_tables(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "burst"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# Detector direction
+
+def detect_run(source_fires=(2.05e-6,), sink_fires=(10.05e-6,), fall_mv=60, rise_mv=60,
+               release_at=0.0, vdd=1.2):
+    """The detect deck's rail, with each path high for 500 ns from each given time."""
+    time = np.linspace(0, 13e-6, 13001)
+    rail = np.full_like(time, 0.56)
+    rail[(time >= 2.1e-6) & (time < 5e-6)] -= fall_mv * 1e-3
+    rail[time >= 10.1e-6] += rise_mv * 1e-3
+    run = {"time": time, "v(out)": rail, "vdd_v": np.full_like(time, vdd),
+           "release_v": np.where(time >= release_at, vdd, 0.0)}
+    for path, fires in (("src", source_fires), ("snk", sink_fires)):
+        logic = np.zeros_like(time)
+        for start in fires:
+            logic[(time >= start) & (time < start + 500e-9)] = vdd
+        run[f"fire_{path}_v"] = logic
+    return run
+
+
+def detect_figures(folder, monkeypatch, capsys, run):
+    write_table(folder / "detect.txt", run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert measure.main(["measure.py", "detect"]) == 0
+    printed = capsys.readouterr().out
+    return (int(printed.split("missed_fires = ")[1].split()[0]),
+            int(printed.split("wrong_fires = ")[1].split()[0]))
+
+
+def test_detect_known_answer(tmp_path, monkeypatch, capsys):
+    assert detect_figures(tmp_path, monkeypatch, capsys, detect_run()) == (0, 0)
+
+
+@pytest.mark.parametrize("source_fires, sink_fires, missed, wrong", [
+    ((), (10.05e-6,), 1, 0),
+    ((2.05e-6,), (), 1, 0),
+    ((), (), 2, 0),
+    ((2.05e-6, 3.0e-6), (10.05e-6, 11.0e-6), 0, 0),
+    ((3.0e-6,), (10.05e-6,), 1, 0),
+    ((2.05e-6,), (12.4e-6,), 1, 0),
+    ((2.05e-6, 10.05e-6), (10.05e-6,), 0, 1),
+    ((2.05e-6,), (2.05e-6, 5.2e-6, 10.05e-6), 0, 2),
+    ((1.0e-6, 2.05e-6), (10.05e-6,), 0, 1),
+    ((10.05e-6,), (2.05e-6,), 2, 2),
+    ((2.05e-6, 10.05e-6, 11.0e-6, 12.0e-6), (5.2e-6, 10.05e-6), 0, 4),
+])
+def test_detect_counts_each_window(tmp_path, monkeypatch, capsys,
+                                   source_fires, sink_fires, missed, wrong):
+    run = detect_run(source_fires, sink_fires)
+    assert detect_figures(tmp_path, monkeypatch, capsys, run) == (missed, wrong)
+
+
+def test_detect_counts_a_path_high_once_armed(tmp_path, monkeypatch, capsys):
+    run = detect_run(release_at=1.0e-6)
+    run["fire_snk_v"][run["time"] < 1.6e-6] = 1.2
+    assert detect_figures(tmp_path, monkeypatch, capsys, run) == (0, 1)
+
+
+@pytest.mark.parametrize("change", ["no_table", "no_sink_column", "garbled", "never_armed",
+                                    "late_arming", "no_fall", "no_rise", "short_run"])
+def test_detect_bench_fails_on_bad_input(tmp_path, monkeypatch, capsys, change):
+    run = detect_run()
+    if change == "no_sink_column":
+        del run["fire_snk_v"]
+    if change == "never_armed":
+        run["release_v"] = np.zeros_like(run["time"])
+    if change == "late_arming":
+        run = detect_run(release_at=2.5e-6)
+    if change == "no_fall":
+        run = detect_run(fall_mv=20)
+    if change == "no_rise":
+        run = detect_run(rise_mv=-60)
+    if change == "short_run":
+        run = {name: values[:9000] for name, values in run.items()}
+    if change != "no_table":
+        write_table(tmp_path / "detect.txt", run)
+    if change == "garbled":
+        with open(tmp_path / "detect.txt", "a") as handle:
+            handle.write("1.3e-05 0.62 1.2 nan\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "detect"]) == 1
+    assert capsys.readouterr().out == ""
