@@ -30,7 +30,7 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 DETECT_FALL_S = 2e-6      # rail steps of the detect deck
 DETECT_RISE_S = 10e-6
 DETECT_STEP_V = 40e-3     # least rail move that counts as the deck's step
-DETECT_PROMPT_S = 500e-9  # an expected firing comes this soon after its step
+DETECT_PROMPT_S = 500e-9  # an expected firing later than this is late
 
 
 class MeasureError(Exception):
@@ -511,27 +511,27 @@ def bench_detect(folder):
         raise MeasureError(f"the rail rose only {(np.max(rail[rising]) - level) * 1e3:.1f} mV")
 
     # count each path's firings in each window, a path high at the start included
-    fires, prompt = {}, {}
-    for path, step in (("src", DETECT_FALL_S), ("snk", DETECT_RISE_S)):
+    windows = {"quiet": (start, DETECT_FALL_S), "fall": (DETECT_FALL_S, DETECT_RISE_S),
+               "rise": (DETECT_RISE_S, math.inf)}
+    expected = {"src": "fall", "snk": "rise"}
+    fires, delays = {"src": {}, "snk": {}}, []
+    for path in fires:
         high = column(table, f"fire_{path}_v")[judged] > half
-        edges = high & np.concatenate(([True], ~high[:-1]))
-        edge_times = time[judged][edges]
-        fires[path] = {"quiet": int(np.count_nonzero(edge_times < DETECT_FALL_S)),
-                       "fall": int(np.count_nonzero((edge_times >= DETECT_FALL_S)
-                                                    & (edge_times < DETECT_RISE_S))),
-                       "rise": int(np.count_nonzero(edge_times >= DETECT_RISE_S))}
-        prompt[path] = np.any((edge_times >= step) & (edge_times < step + DETECT_PROMPT_S))
-
-    # Take an expected firing only within DETECT_PROMPT_S of its step, because a
-    # later one can come from a drifted recent level. It is then neither missed
-    # nor wrong.
-    missed = int(not prompt["src"]) + int(not prompt["snk"])
+        edge_times = time[judged][high & np.concatenate(([True], ~high[:-1]))]
+        for window, (begin, end) in windows.items():
+            inside = edge_times[(edge_times >= begin) & (edge_times < end)]
+            fires[path][window] = len(inside)
+            if window == expected[path] and len(inside) > 0:
+                delays.append(inside[0] - begin)
+    missed = sum(int(fires[path][window] == 0) for path, window in expected.items())
+    late = sum(int(delay >= DETECT_PROMPT_S) for delay in delays)
     wrong = (fires["src"]["quiet"] + fires["snk"]["quiet"]
              + fires["snk"]["fall"] + fires["src"]["rise"])
     for path in ("src", "snk"):
         for window in ("fall", "rise"):
             emit(f"fires_{path}_{window}", fires[path][window])
     emit("missed_fires", missed)
+    emit("late_fires", late)
     emit("wrong_fires", wrong)
 
 

@@ -526,37 +526,38 @@ def detect_figures(folder, monkeypatch, capsys, run):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     assert measure.main(["measure.py", "detect"]) == 0
     printed = capsys.readouterr().out
-    return (int(printed.split("missed_fires = ")[1].split()[0]),
-            int(printed.split("wrong_fires = ")[1].split()[0]))
+    return tuple(int(printed.split(f"{name} = ")[1].split()[0])
+                 for name in ("missed_fires", "wrong_fires", "late_fires"))
 
 
 def test_detect_known_answer(tmp_path, monkeypatch, capsys):
-    assert detect_figures(tmp_path, monkeypatch, capsys, detect_run()) == (0, 0)
+    assert detect_figures(tmp_path, monkeypatch, capsys, detect_run()) == (0, 0, 0)
 
 
-@pytest.mark.parametrize("source_fires, sink_fires, missed, wrong", [
-    ((), (10.05e-6,), 1, 0),
-    ((2.05e-6,), (), 1, 0),
-    ((), (), 2, 0),
-    ((2.05e-6, 3.0e-6), (10.05e-6, 11.0e-6), 0, 0),
-    ((3.0e-6,), (10.05e-6,), 1, 0),
-    ((2.05e-6,), (12.4e-6,), 1, 0),
-    ((2.05e-6, 10.05e-6), (10.05e-6,), 0, 1),
-    ((2.05e-6,), (2.05e-6, 5.2e-6, 10.05e-6), 0, 2),
-    ((1.0e-6, 2.05e-6), (10.05e-6,), 0, 1),
-    ((10.05e-6,), (2.05e-6,), 2, 2),
-    ((2.05e-6, 10.05e-6, 11.0e-6, 12.0e-6), (5.2e-6, 10.05e-6), 0, 4),
+@pytest.mark.parametrize("source_fires, sink_fires, missed, wrong, late", [
+    ((), (10.05e-6,), 1, 0, 0),
+    ((2.05e-6,), (), 1, 0, 0),
+    ((), (), 2, 0, 0),
+    ((2.05e-6, 3.0e-6), (10.05e-6, 11.0e-6), 0, 0, 0),
+    ((3.0e-6,), (10.05e-6,), 0, 0, 1),
+    ((2.05e-6,), (12.4e-6,), 0, 0, 1),
+    ((3.0e-6,), (10.4e-6, 12.4e-6), 0, 0, 1),
+    ((2.05e-6, 10.05e-6), (10.05e-6,), 0, 1, 0),
+    ((2.05e-6,), (2.05e-6, 5.2e-6, 10.05e-6), 0, 2, 0),
+    ((1.0e-6, 2.05e-6), (10.05e-6,), 0, 1, 0),
+    ((10.05e-6,), (2.05e-6,), 2, 2, 0),
+    ((2.05e-6, 10.05e-6, 11.0e-6, 12.0e-6), (5.2e-6, 10.05e-6), 0, 4, 0),
 ])
 def test_detect_counts_each_window(tmp_path, monkeypatch, capsys,
-                                   source_fires, sink_fires, missed, wrong):
+                                   source_fires, sink_fires, missed, wrong, late):
     run = detect_run(source_fires, sink_fires)
-    assert detect_figures(tmp_path, monkeypatch, capsys, run) == (missed, wrong)
+    assert detect_figures(tmp_path, monkeypatch, capsys, run) == (missed, wrong, late)
 
 
 def test_detect_counts_a_path_high_once_armed(tmp_path, monkeypatch, capsys):
     run = detect_run(release_at=1.0e-6)
     run["fire_snk_v"][run["time"] < 1.6e-6] = 1.2
-    assert detect_figures(tmp_path, monkeypatch, capsys, run) == (0, 1)
+    assert detect_figures(tmp_path, monkeypatch, capsys, run) == (0, 1, 0)
 
 
 @pytest.mark.parametrize("change", ["no_table", "no_sink_column", "garbled", "never_armed",
