@@ -232,10 +232,14 @@ Runs that stopped with every node at NaN
    60 and the step-up bench's own edge sweep still stopped, each at the grid
    point where an activity flag sat halfway through its switching (the
    source flag's inverter at 0.7 V in a 0.05-step sweep). The same point
-   failed from below and from above, with steps of 1 and of 0.05. Allowing 400 iterations at each sweep point
-   (``itl2``) rescued three of them, and a second sweep on a grid half a step
-   over, which the edge sweep now runs when the first stops early, rescued
-   the rest (scratch reruns of the same samples).
+   failed from below and from above, with steps of 1 and of 0.05. Allowing
+   400 iterations at each sweep point (``itl2``) rescued three of them. A
+   second sweep on a grid half a step over rescued the rest in scratch
+   reruns, but it was not kept, because the sign-off discards every run
+   whose log holds an aborted analysis, even one that a later analysis
+   replaces. In the whole sign-off run after these changes, 3 of 180 window
+   runs, step-up and step-down at slow_cold, code 0, and the burst at
+   slow_cold still stopped with a NaN, each at a different place.
 
 Window edges moved by the node shunt (slow_cold, code 15)
    The 100 pS shunt at every node (``rshunt=1e10``) drew about 50 pA from each
