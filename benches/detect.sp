@@ -4,7 +4,10 @@ Feed-forward detector direction under a forced rail step
 .include supply.inc
 .include rail.inc
 XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
-.options method=gear maxord=2
+* Keep the time step short through each firing, because at ngspice's default
+* truncation tolerance the step-up run at tt, code 0, read 18 mV more
+* undershoot and a second firing.
+.options method=gear maxord=2 trtol=1
 
 .control
 set wr_singlescale

@@ -262,3 +262,25 @@ MP fed a ramping supply from the held rail (startup, fast_hot)
    A PMOS gate of 80 square micrometres on the well (``XCW``) took the peak
    to 2.19 uA at tt and 0.60 uA at fast_hot. Its gate leakage adds 6 nA to the quiescent
    current at tt.
+
+Step figures that moved with the time step (step-up, tt, code 0)
+   At ngspice's default truncation tolerance (``trtol=7``) the step-up run
+   read 54.7 mV of undershoot and two firings. With ``trtol=1``, with
+   ``trtol=0.3`` and with a 10 ns maximum step it read 36.7 mV and one firing,
+   within 0.02 mV of each other. The long steps let the one-shot's ``young``
+   fall in one step of up to 4 ns, during which the latch lost its state and
+   the path fired again. The step, burst and detector benches now run at
+   ``trtol=1``, which costs 10 to 20 percent of their run time. The same
+   setting let the step-up and step-down runs at slow_cold, code 0, and the
+   burst at slow_cold finish where they had stopped with a NaN.
+
+Source-edge overshoot of 126 to 137 mV (step-down)
+   The sink path's hold switch joined its recent-level node (2 pF) straight
+   to ``fb_up``, a divider tap of about 1.7 pF. When the rail crossed the whole
+   window before the path fired, the recent level lagged the bus by 64 mV,
+   and the charge sharing pulled the bus 35 mV down, below ``vref``, so the
+   buffer carried nothing once the kick ended. The hold is now driven from a
+   follower of the bus, and the overshoot from the source edge fell to 50.9 mV
+   at tt, code 0 (scratch run at the earlier options). The follower sits about
+   1.2 mV below the bus, so after a hold the detector trips at about 9.8 mV
+   instead of 11 mV.
