@@ -30,6 +30,15 @@ Ipush 0 out 0
 Vhold hold 0 {0.4+0.02*code}
 Lhold hold out 1k
 
+* Keep both feed-forward paths idle. With the bus held still neither detector
+* can set a latch, so a set latch is only the other DC solution of a bistable
+* cell. Fresh operating points (each fine sweep's first point, the released
+* rail) landed on it at random, with a buffer driving milliamps into the
+* device, and nodesets did not hold through gmin stepping. A reset latch
+* carries no current in these resistors.
+Ridle_src xcore.fire_src 0 100
+Ridle_snk xcore.fire_snk 0 100
+
 * Damp Newton's node steps, which the operating points for the AC runs need
 * far out of the window.
 .options nodedamping=1

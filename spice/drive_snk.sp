@@ -24,16 +24,26 @@ XMSW f1 fire vss vss sg13_lv_nmos w=2u l=0.13u
 XMPD fold fold vdd vdd sg13_lv_pmos w=3u l=0.3u
 XMPO gn fold vdd vdd sg13_lv_pmos w=6u l=0.3u ng=2
 
-* Hold the fold at vdd, about 8 nA, against the NMOS mirrors' leakage.
-XMBF fold vbp vdd vdd sg13_lv_pmos w=0.3u l=20u
+* Hold the fold at vdd, about 4 nA, against the NMOS mirrors' leakage.
+XMBF fold vbp vdd vdd sg13_lv_pmos w=0.3u l=40u
 
 * diode stack, 0.15/0.39 against MN's 80/0.13, 1:1040 at tt
 XMG1 gn gn s1 vss sg13_lv_nmos w=0.15u l=0.13u
 XMG2 s1 gn s2 vss sg13_lv_nmos w=0.15u l=0.13u
 XMG3 s2 gn vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* bleed, about 25 nA
-XMB gn vbn vss vss sg13_lv_nmos w=0.5u l=10u
+* Low-current diode, limited to about 270 nA. In weak inversion MN runs at
+* up to 6600 times the stack's current (slow_cold), so at 0.1 mA the stack
+* alone put gn's pole below the loop's crossover. This diode carries most of
+* gn's current up to about 0.2 mA, then its limit saturates and the stack
+* sets MN's current as before. It also takes the fold's leakage at fast_hot,
+* so the bleed below can stay small.
+XMX gn gn lim vss sg13_lv_nmos w=0.3u l=0.13u
+XML1 lim vbn l1 vss sg13_lv_nmos w=2.4u l=2u
+XML2 l1 vbn vss vss sg13_lv_nmos w=2.4u l=2u
+
+* bleed, about 18 nA
+XMB gn vbn vss vss sg13_lv_nmos w=0.5u l=40u
 
 * activity flag, a replica stack against a 60 nA pull-up
 XMR1 sense gn r1 vss sg13_lv_nmos w=0.15u l=0.13u
