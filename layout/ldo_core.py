@@ -459,7 +459,7 @@ class Block:
         self.cell = layout.create_cell(name)
         self.rows = rows
         self.ports = ports
-        self.wells = wells or {}
+        self.wells = wells or []
         self.gaps = gaps or {}
         self.track_order = track_order or {}
         self.tracks = {}
@@ -528,6 +528,7 @@ class Block:
         # draw the rows and their exits
         verticals = []
         spans = {}
+        row_wells = {}
         right = -1e9
         for index, (kind, bulk, items) in enumerate(rows):
             base = baselines[index]
@@ -554,7 +555,14 @@ class Block:
             right = max(right, max(xs))
             if kind == "p":
                 low, high = extents[index]
-                box(cell, "NWell", min(xs) + 0.05, base + low + 0.3, max(xs) - 0.05, base + high - 0.3)
+                well = (min(xs) + 0.05, base + low + 0.3, max(xs) - 0.05, base + high - 0.3)
+                box(cell, "NWell", *well)
+                row_wells[index] = well
+
+        # join the wells of listed row pairs across the channel between them
+        for upper, lower in self.wells:
+            a, b = row_wells[upper], row_wells[lower]
+            box(cell, "NWell", max(a[0], b[0]), b[3], min(a[2], b[2]), a[1])
 
         self.check(verticals)
 
@@ -902,7 +910,9 @@ def ea():
         ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MT"]) + [Group("dABBAd", pair, "vdd"), Tap("n", "vdd")])),
         # give the cascode a well of its own, tied to its source
         ("p", "o1", pack([Tap("n", "o1")] + devices_of(table, ["MC"]), start=6.0)),
-        ("n", "vss", pack([Tap("p", "vss"), Group("dABBAd", load, "vss"), Tap("p", "vss")], start=6.0)),
+        # Tie the load group at its centre too, because its long units put
+        # the middle beyond the reach of the end ties.
+        ("n", "vss", pack([Tap("p", "vss"), Group("dABtBAd", load, "vss"), Tap("p", "vss")], start=6.0)),
     ]
     return Block("ea", rows, ports)
 
@@ -951,11 +961,14 @@ def drive_snk():
         "MSW": ("n", "f1", "fire", "vss", 2, 0.13, 1),
         "MPD": ("p", "fold", "fold", "vdd", 3, 0.3, 1),
         "MPO": ("p", "gn", "fold", "vdd", 6, 0.3, 2),
-        "MBF": ("p", "fold", "vbp", "vdd", 0.3, 20, 1),
+        "MBF": ("p", "fold", "vbp", "vdd", 0.3, 40, 1),
         "MG1": ("n", "gn", "gn", "s1", 0.15, 0.13, 1),
         "MG2": ("n", "s1", "gn", "s2", 0.15, 0.13, 1),
         "MG3": ("n", "s2", "gn", "vss", 0.15, 0.13, 1),
-        "MB": ("n", "gn", "vbn", "vss", 0.5, 10, 1),
+        "MX": ("n", "gn", "gn", "lim", 0.3, 0.13, 1),
+        "ML1": ("n", "lim", "vbn", "l1", 2.4, 2, 1),
+        "ML2": ("n", "l1", "vbn", "vss", 2.4, 2, 1),
+        "MB": ("n", "gn", "vbn", "vss", 0.5, 40, 1),
         "MR1": ("n", "sense", "gn", "r1", 0.15, 0.13, 1),
         "MR2": ("n", "r1", "gn", "r2", 0.15, 0.13, 1),
         "MR3": ("n", "r2", "gn", "vss", 0.15, 0.13, 1),
@@ -967,15 +980,21 @@ def drive_snk():
     lower = {"D": table["MD2"], "O": table["MO2"]}
     boost = {"D": table["MDF"], "O": table["MOF"]}
     fold = {"D": table["MPD"], "O": table["MPO"]}
-    stack = ["MG1", "MR1", "MG2", "MR2", "MG3", "MR3", "MB"]
+    stack = ["MG1", "MR1", "MG2", "MR2", "MG3", "MR3", "MX", "ML1", "ML2"]
     rows = [
-        ("p", "vdd", pack([Group("dODOODOd", fold, "vdd")] + devices_of(table, ["MBF", "MS"]), tie=("n", "vdd"))),
+        # MBF's middle is beyond the reach of its own ties, so its well is
+        # joined to the fold row's well, whose end tie stands under it.
+        ("p", "vdd", pack(devices_of(table, ["MBF"]), tie=("n", "vdd"))),
+        ("p", "vdd", pack([Group("dODOODOd", fold, "vdd")] + devices_of(table, ["MS"]), tie=("n", "vdd"))),
         ("n", "vss", pack([Tap("p", "vss"), Group("dDOODd", upper, "vss"), Group("dDOODd", lower, "vss"),
                            Tap("p", "vss"), Group("dDODODODd", boost, "vss"), Tap("p", "vss")])),
-        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, stack + ["MSW", "MBI"]) + [Tap("p", "vss")])),
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, stack + ["MSW"]) + [Tap("p", "vss")])),
+        # the row above's end tie reaches MB's middle
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["MB"]) + [Tap("p", "vss")]
+                          + devices_of(table, ["MBI"]) + [Tap("p", "vss")])),
         ("std", "vss", pack(std_of(cells), start=2.0)),
     ]
-    return Block("drive_snk", rows, ports)
+    return Block("drive_snk", rows, ports, wells=[(0, 1)])
 
 
 def ffwd_cmp():
@@ -1065,24 +1084,43 @@ def ffwd_logic():
     return Block("ffwd_logic", rows, ports)
 
 
-def ffwd_side(name):
-    """Devices of one side's feed-forward that are not in its shared cells."""
+def ffwd_side(name, follower=False):
+    """Devices of one side's feed-forward that are not in its shared cells.
+
+    With follower, the hold switch MPC is fed from a follower of the bus
+    instead of the bus itself.
+    """
     segments = 100
     table = {
-        "MPC": ("n", "slow", "pre", "fb", 1, 0.13, 1),
+        "MPC": ("n", "slow", "pre", "copy" if follower else "fb", 1, 0.13, 1),
         "MK": ("p", "kick_leg", "kick_gate", "vdd", 12, 2, 6),
         "MKS": ("p", "drive", "kick_b", "kick_leg", 2, 0.13, 1),
         "MZ": ("n", "drive", "fire_b", "vss", 0.5, 0.13, 1),
         "MR": ("n", "low_sense", "drive", "vss", 4, 0.5, 2),
         "MRP": ("p", "low_sense", "vbp", "vdd", 0.5, 5, 1),
+        "MFT": ("p", "copy_tail", "vbp", "vdd", 2, 2, 1),
+        "MF1": ("p", "copy_mirror", "fb", "copy_tail", 8, 1, 4),
+        "MF2": ("p", "copy", "copy", "copy_tail", 8, 1, 4),
+        "MF3": ("n", "copy_mirror", "copy_mirror", "vss", 2, 3, 1),
+        "MF4": ("n", "copy", "copy_mirror", "vss", 2, 3, 1),
     }
     # recent level, 4700 um of rhigh as 100 segments, and its capacitor
     recent = [("fb" if k == 0 else f"s{k}", "slow" if k == segments - 1 else f"s{k + 1}", 47)
               for k in range(segments)]
     ports = ["vdd", "vss", "fb", "vbp", "drive", "slow", "pre", "fire_b", "kick_b", "low_sense"]
+    upper = [Tap("n", "vdd")] + devices_of(table, ["MK", "MKS", "MRP"]) + [Tap("n", "vdd")]
+    lower = [Tap("p", "vss")] + devices_of(table, ["MPC", "MZ", "MR"]) + [Tap("p", "vss")]
+
+    # follower pair and mirror, drawn as in the comparators
+    if follower:
+        pair = {"A": table["MF1"], "B": table["MF2"]}
+        mirror = {"A": table["MF3"], "B": table["MF4"]}
+        upper += devices_of(table, ["MFT"]) + [Group("dABBAABBAd", pair, "vdd"), Tap("n", "vdd")]
+        lower += [Group("dABABd", mirror, "vss"), Tap("p", "vss")]
+
     rows = [
-        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MK", "MKS", "MRP"]) + [Tap("n", "vdd")])),
-        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["MPC", "MZ", "MR"]) + [Tap("p", "vss")])),
+        ("p", "vdd", pack(upper)),
+        ("n", "vss", pack(lower)),
         ("res", "vss", pack([Chain([("vbp", "kick_gate", 68)], well="vdd"), Chain(recent)], gap=3.0)),
         ("cap", "vss", pack([Cap("slow", "vss", 36)])),
     ]
@@ -1094,7 +1132,7 @@ def ffwd_src():
 
 
 def ffwd_snk():
-    return ffwd_side("ffwd_snk")
+    return ffwd_side("ffwd_snk", follower=True)
 
 
 BLOCKS = {"output_stage": output_stage, "bias": bias, "decoupling": decoupling, "ea": ea,
