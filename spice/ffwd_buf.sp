@@ -34,4 +34,14 @@ XM2 out pa tail vdd sg13_lv_pmos w=40u l=0.5u ng=20
 * mirror load
 XM3 d1 d1 vss vss sg13_lv_nmos w=4u l=1u
 XM4 out d1 vss vss sg13_lv_nmos w=4u l=1u
+
+* Shadow of the output pair at a twentieth, its sink mirror 5:4 so that it
+* trips before the buffer starts to source. Off, the output sits where the
+* mirror balances XM2 in triode, tens of mV, and at 85 C the diode below
+* conducts there. The shadow turns a clamp on to pull the output to vss.
+XM5 sa pa tail vdd sg13_lv_pmos w=2u l=0.5u
+XM6 sb pb tail vdd sg13_lv_pmos w=2u l=0.5u
+XM7 sa sa vss vss sg13_lv_nmos w=0.4u l=1u
+XM8 sb sa vss vss sg13_lv_nmos w=0.5u l=1u
+XMC out sb vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 .ends ffwd_buf

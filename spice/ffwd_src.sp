@@ -6,9 +6,18 @@
 XRS fb slow vss rhigh w=0.5u l=4700u
 XCS slow vss cap_cmim w=36u l=36u
 
+* follower of the bus, two bias units, pair and mirror as in the comparators
+XMFT copy_tail vbp vdd vdd sg13_lv_pmos w=2u l=2u
+XMF1 copy_mirror fb copy_tail vdd sg13_lv_pmos w=8u l=1u ng=4
+XMF2 copy copy copy_tail vdd sg13_lv_pmos w=8u l=1u ng=4
+XMF3 copy_mirror copy_mirror vss vss sg13_lv_nmos w=2u l=3u
+XMF4 copy copy_mirror vss vss sg13_lv_nmos w=2u l=3u
+
 * Hold the recent level at the bus while disarmed or fired, so that neither
-* arming nor a release can fire the detector.
-XMPC slow pre fb vss sg13_lv_nmos w=1u l=0.13u
+* arming nor a release can fire the detector. Drive the hold from the
+* follower, because 2 pF lagging the bus by 20 mV, switched onto the divider
+* tap at firing, lifted the bus to within 2 mV of vref and starved the buffer.
+XMPC slow pre copy vss sg13_lv_nmos w=1u l=0.13u
 
 * fall detector, bus 11 mV below its recent level
 XCA vdd vss slow fb vbp fall ffwd_cmp n1=4 n2=3
