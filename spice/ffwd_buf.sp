@@ -35,13 +35,13 @@ XM2 out pa tail vdd sg13_lv_pmos w=40u l=0.5u ng=20
 XM3 d1 d1 vss vss sg13_lv_nmos w=4u l=1u
 XM4 out d1 vss vss sg13_lv_nmos w=4u l=1u
 
-* Shadow of the output pair at a twentieth, its sink mirror 5:4 so that it
-* trips before the buffer starts to source. Off, the output sits where the
+* Shadow of the output pair at a twentieth, its mirror 9:8 so that it trips
+* just before the buffer starts to source. Off, the output sits where the
 * mirror balances XM2 in triode, tens of mV, and at 85 C the diode below
 * conducts there. The shadow turns a clamp on to pull the output to vss.
 XM5 sa pa tail vdd sg13_lv_pmos w=2u l=0.5u
 XM6 sb pb tail vdd sg13_lv_pmos w=2u l=0.5u
-XM7 sa sa vss vss sg13_lv_nmos w=0.4u l=1u
-XM8 sb sa vss vss sg13_lv_nmos w=0.5u l=1u
+XM7 sa sa vss vss sg13_lv_nmos w=0.8u l=2u
+XM8 sb sa vss vss sg13_lv_nmos w=0.9u l=2u
 XMC out sb vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 .ends ffwd_buf

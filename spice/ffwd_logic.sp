@@ -20,6 +20,12 @@ XH hold young set vdd vss sg13g2_nor2_1
 XRL low_b low hold vdd vss sg13g2_nand2_1
 XR reset low_b arm vdd vss sg13g2_nand2_1
 
+* Snap the timer to vss once it has run out, while fired. Its slow ramp
+* otherwise holds the buffer's gates near mid-rail, and at that crossing a
+* transient step at tt once landed the latch in its other state.
+XYS late young_b snap vss sg13_lv_nmos w=0.5u l=0.5u
+XYF snap fire vss vss sg13_lv_nmos w=0.5u l=0.13u
+
 * latch
 XQ fire reset fire_n vdd vss sg13g2_nor2_1
 XQN fire_n set fire vdd vss sg13g2_nor2_1
