@@ -311,3 +311,27 @@ Loop points with no figure at 2 mA
    no current there. The source loop still gives no figure at 2 mA at tt,
    code 15, and at slow_cold, where its OTA carries 64 to 83 percent of its
    tail, against the bench's limit of 60 percent.
+
+Source path never released at fast_hot (detect bench)
+   With the rail back at the set point, the buffer's output pair still split
+   its tail 6.1 to 2.7 uA, and the 1:1 mirror could sink the 2.7 uA only in
+   triode, so ``ff_src`` stayed at 36 mV. At 85 C the drive's diode conducted
+   34 nA there, 0.17 mA at MP, and the replica read 63 nA against its 50 to
+   63 nA reference, so the path never released and MP conducted inside the
+   window. Wider mirror devices (16 um) only took the output to 26 mV. The
+   buffer now has a copy of its output pair at a twentieth of its width,
+   with a 9:8 mirror, which trips just before the buffer starts to source
+   and then clamps the output to ``vss``. With a 5:4 mirror the step-up run
+   at fast_hot, code 15, started with the path already fired, and with 1:1
+   its operating point failed. At 9:8 the path releases 0.13 us after the
+   rail returns, and MP then carries about 0.6 uA.
+
+Source path released 0.8 us after firing with the rail still low (detect, tt)
+   Two causes. The source hold dumped its recent level onto ``fb_dn`` as on
+   the sink side, and lifted the bus from 0.280 to 0.298 V, so MP sagged to
+   1.8 mA. The source hold now has its own follower. Then the latch fell in
+   one time step just as the minimum-hold timer's ``late`` crossed its
+   buffer's threshold, with ``reset`` low at every time point, and it held
+   with a 2 ns step limit, so the flip was numerical. Two devices (XYS, XYF)
+   now pull ``late`` fully to ``vss`` once the timer has run out while the
+   path is fired, and the path holds until the rail returns.
