@@ -1037,17 +1037,26 @@ def ffwd_buf():
         "M2": ("p", "out", "pa", "tail", 40, 0.5, 20),
         "M3": ("n", "d1", "d1", "vss", 4, 1, 1),
         "M4": ("n", "out", "d1", "vss", 4, 1, 1),
+        "M5": ("p", "sa", "pa", "tail", 2, 0.5, 1),
+        "M6": ("p", "sb", "pb", "tail", 2, 0.5, 1),
+        "M7": ("n", "sa", "sa", "vss", 0.8, 2, 1),
+        "M8": ("n", "sb", "sa", "vss", 0.9, 2, 1),
+        "MC": ("n", "out", "sb", "vss", 4, 0.5, 2),
     }
     ports = ["vdd", "vss", "inp", "inn", "vbp", "en_b", "out"]
     preamp = {"A": table["MA1"], "B": table["MA2"]}
     loads = {"A": table["MDA"], "B": table["MXA"], "C": table["MDB"], "D": table["MXB"]}
     pair = {"A": table["M1"], "B": table["M2"]}
     mirror = {"A": table["M3"], "B": table["M4"]}
+    shadow = {"A": table["M5"], "B": table["M6"]}
+    shadow_mirror = {"A": table["M7"], "B": table["M8"]}
     rows = [
-        ("p", "vdd", pack(devices_of(table, ["MTA", "MSA", "MT", "MS"]), tie=("n", "vdd"))),
+        ("p", "vdd", pack(devices_of(table, ["MTA", "MSA", "MT", "MS"]) + [Group("dABBAd", shadow, "vdd")],
+                          tie=("n", "vdd"))),
         ("p", "vdd", pack([Tap("n", "vdd"), Group("dABABABAtBABABABtABABABAd", preamp, "vdd"), Tap("n", "vdd")])),
         ("p", "vdd", pack([Tap("n", "vdd"), Group("dABBAABBtAABBAAtBBAABBAd", pair, "vdd"), Tap("n", "vdd")])),
-        ("n", "vss", pack([Group("dACABDCACd", loads, "vss"), Group("dABBAd", mirror, "vss")], tie=("p", "vss"))),
+        ("n", "vss", pack([Group("dACABDCACd", loads, "vss"), Group("dABBAd", mirror, "vss"),
+                           Group("dABBAd", shadow_mirror, "vss")] + devices_of(table, ["MC"]), tie=("p", "vss"))),
         ("res", "vss", pack([Chain([("vbp", "gate", 68)], well="vdd")])),
     ]
     return Block("ffwd_buf", rows, ports)
@@ -1070,6 +1079,11 @@ def ffwd_logic():
         "XK": ("sg13g2_nand2_1", {"A": "fire", "B": "delay_b", "Y": "kick_b"}),
         "XP": ("sg13g2_nand2_1", {"A": "arm", "B": "fire_b", "Y": "pre"}),
     }
+    # timer snap
+    table = {
+        "MYS": ("n", "late", "young_b", "snap", 0.5, 0.5, 1),
+        "MYF": ("n", "snap", "fire", "vss", 0.5, 0.13, 1),
+    }
     ports = ["vdd", "vss", "det", "win", "arm", "low_sense", "fire", "fire_b", "kick_b", "pre"]
     first = ["XS", "XBL", "XLB", "XYB", "XYI", "XH", "XRL"]
     second = ["XR", "XQ", "XQN", "XFB", "XDB", "XK", "XP"]
@@ -1078,21 +1092,18 @@ def ffwd_logic():
     rows = [
         ("std", "vss", pack(std_of(cells, first), gap=1.6, tie=("p", "vss"))),
         ("std", "vss", pack(std_of(cells, second), gap=1.6, tie=("p", "vss"))),
+        ("n", "vss", pack(devices_of(table), tie=("p", "vss"))),
         ("res", "vss", pack([Chain(late), Chain([("fire_b", "delay", 68)])], gap=3.0)),
         ("cap", "vss", pack([Cap("late", "vss", 26), Cap("delay", "vss", 14)], gap=3.0)),
     ]
     return Block("ffwd_logic", rows, ports)
 
 
-def ffwd_side(name, follower=False):
-    """Devices of one side's feed-forward that are not in its shared cells.
-
-    With follower, the hold switch MPC is fed from a follower of the bus
-    instead of the bus itself.
-    """
+def ffwd_side(name):
+    """Devices of one side's feed-forward that are not in its shared cells."""
     segments = 100
     table = {
-        "MPC": ("n", "slow", "pre", "copy" if follower else "fb", 1, 0.13, 1),
+        "MPC": ("n", "slow", "pre", "copy", 1, 0.13, 1),
         "MK": ("p", "kick_leg", "kick_gate", "vdd", 12, 2, 6),
         "MKS": ("p", "drive", "kick_b", "kick_leg", 2, 0.13, 1),
         "MZ": ("n", "drive", "fire_b", "vss", 0.5, 0.13, 1),
@@ -1108,19 +1119,14 @@ def ffwd_side(name, follower=False):
     recent = [("fb" if k == 0 else f"s{k}", "slow" if k == segments - 1 else f"s{k + 1}", 47)
               for k in range(segments)]
     ports = ["vdd", "vss", "fb", "vbp", "drive", "slow", "pre", "fire_b", "kick_b", "low_sense"]
-    upper = [Tap("n", "vdd")] + devices_of(table, ["MK", "MKS", "MRP"]) + [Tap("n", "vdd")]
-    lower = [Tap("p", "vss")] + devices_of(table, ["MPC", "MZ", "MR"]) + [Tap("p", "vss")]
-
-    # follower pair and mirror, drawn as in the comparators
-    if follower:
-        pair = {"A": table["MF1"], "B": table["MF2"]}
-        mirror = {"A": table["MF3"], "B": table["MF4"]}
-        upper += devices_of(table, ["MFT"]) + [Group("dABBAABBAd", pair, "vdd"), Tap("n", "vdd")]
-        lower += [Group("dABABd", mirror, "vss"), Tap("p", "vss")]
-
+    # follower pair in common centroid, its mirror interdigitated
+    pair = {"A": table["MF1"], "B": table["MF2"]}
+    mirror = {"A": table["MF3"], "B": table["MF4"]}
     rows = [
-        ("p", "vdd", pack(upper)),
-        ("n", "vss", pack(lower)),
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MK", "MKS", "MRP"]) + [Tap("n", "vdd")]
+                          + devices_of(table, ["MFT"]) + [Group("dABBAABBAd", pair, "vdd"), Tap("n", "vdd")])),
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["MPC", "MZ", "MR"]) + [Tap("p", "vss")]
+                          + [Group("dABABd", mirror, "vss"), Tap("p", "vss")])),
         ("res", "vss", pack([Chain([("vbp", "kick_gate", 68)], well="vdd"), Chain(recent)], gap=3.0)),
         ("cap", "vss", pack([Cap("slow", "vss", 36)])),
     ]
@@ -1132,7 +1138,7 @@ def ffwd_src():
 
 
 def ffwd_snk():
-    return ffwd_side("ffwd_snk", follower=True)
+    return ffwd_side("ffwd_snk")
 
 
 BLOCKS = {"output_stage": output_stage, "bias": bias, "decoupling": decoupling, "ea": ea,
