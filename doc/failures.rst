@@ -335,3 +335,11 @@ Source path released 0.8 us after firing with the rail still low (detect, tt)
    with a 2 ns step limit, so the flip was numerical. Two devices (XYS, XYF)
    now pull ``late`` fully to ``vss`` once the timer has run out while the
    path is fired, and the path holds until the rail returns.
+
+MP's well weakly tied in operation (slow_cold, code 15)
+   With the rail at 0.70 V and vdd at 1.08 V, the well switch's vdd device has
+   under 0.4 V of gate drive, so the well of a 10 mA device hangs on megohms
+   (review finding W1, estimated). A hard tie from vdd, gated by an inverter
+   supplied from the well with ``release`` at its input, held the well, but
+   the held-rail start-up run at slow_cold then took over 5 minutes instead
+   of 31 s, so it was not kept and the finding stays open.

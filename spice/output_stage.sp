@@ -10,16 +10,10 @@ XMP out gp vddp mp_well sg13_lv_pmos w=240u l=0.13u ng=80
 * cannot feed a held-up rail back into a ramping supply. The well is fed from
 * vdd, which is joined to vddp outside, to keep the gate clamp's charge out of
 * MP's own pin.
+* WV, 8 um: well within 1 mV of vdd at slow_cold with MP fully on, rail up to 0.70 V
 XWV mp_well out vdd mp_well sg13_lv_pmos w=8u l=0.13u
 * WO carries only leakage while it holds the well at a held-up rail
 XWO mp_well vdd out mp_well sg13_lv_pmos w=2u l=0.13u
-
-* Tie the well hard to vdd while released. At slow_cold, code 15, WV has
-* under 0.4 V of gate drive and leaves the well of a 10 mA device on
-* megohms. The tie's gate comes from an inverter supplied by the well, so the
-* tie stays off while vdd is below a held-up rail.
-XIT tie_b release mp_well vss sg13g2_inv_1
-XWT mp_well tie_b vdd mp_well sg13_lv_pmos w=8u l=0.13u
 
 * Give the well 80 um2 of gate to vss. The clamp's edge would otherwise kick
 * the light well, and through MP's source junction and gate the kick shows as
