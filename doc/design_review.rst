@@ -367,3 +367,103 @@ Findings T1 to T9 and U1 to U4 come from the review of the first cut and of the 
      - Not changed. A 5 mA step needs less. The sink side's current at MN's
        10 mA gate level is not yet measured.
      - Open, listed in the pending list.
+
+Review of the well switch and the hold followers
+------------------------------------------------
+
+Findings W1 to W6 (MP's switched well) and F1 to F6 (the sink hold's
+follower) come from a review by a reviewer who had no part in either change,
+reading the specification, the plan and the two netlist changes, with short
+runs of cut-down circuits that hold only the changed devices. Figures marked
+as estimates come from those cut-down runs, with the bias unit assumed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and result so far
+   * - W1
+     - slow_cold, code 15, rail at 0.70 V: the well switch's vdd device has
+       0.26 to 0.38 V of gate drive, so 100 nA drawn from the well drops it
+       120 mV, and at a 0.825 V rail 628 mV (estimate). The well of a 10 mA
+       device then hangs on megohms, a latch-up exposure.
+     - serious
+     - Not fixed. A hard tie from vdd gated by an inverter supplied from the
+       well held it, but stalled the held-rail start-up run at slow_cold
+       (design failures list).
+     - Open, listed in the pending list.
+   * - W2
+     - Each gate clamp takes its charge from the well, which dips 46 to 146
+       mV. Only hand-overs every 2 us with the rail at 0.80 V build the dip
+       up (404 mV, MP at 18 uA while MN sinks; estimate).
+     - minor
+     - Covered by a fix of W1; a larger well capacitor also helps.
+     - Burst bench at slow_cold, overlap figure (whole sign-off run).
+   * - W3
+     - With vdd off, gp now sits at the held rail, so every other PMOS with
+       its drain on gp and its bulk on vdd (the source drive's diode and
+       bleed, the source kick) feeds the rail into vdd.
+     - serious
+     - Not fixed. The start-up row reads vddp only.
+     - Scratch held-rail runs of the output stage's change: 2.7 uA into the
+       vdd pin at tt, 5.5 uA at fast_hot. Listed in the pending list.
+   * - W4
+     - Supply ramp with the rail held at 0.70 V.
+     - minor
+     - None needed: the well follows the higher supply.
+     - Start-up bench, ``reverse_ua`` (own row).
+   * - W5
+     - The well capacitor is a thin-oxide gate and leaks 1 to 33 nA.
+     - minor
+     - A MIM capacitor would not leak. Kept, because the leak is within the
+       idle budget.
+     - Idle current bench at tt (quiescent row).
+   * - W6
+     - The drawn core must put MP, both switch devices, the clamp and the
+       pull-up on the well net.
+     - minor
+     - Drawn so.
+     - LVS of the drawn core against ``core.sp`` without its wire loads.
+   * - F1
+     - The follower holds ``slow`` below the bus, -7.1 mV at fast_hot with
+       the bus at 0.30 V, with a mismatch sigma of 2.45 mV (estimate), so at
+       3 sigma a re-armed detector could fire on a static bus.
+     - serious
+     - Not changed yet. A cascoded mirror or an offset that puts ``slow``
+       above the bus would remove it.
+     - Window bench, ``static_fires`` (own row), 30 samples at every corner,
+       and the step-down firings.
+   * - F2
+     - The hold slews 2 pF from two bias units, 1.2 to 2.2 us to close a 64 mV
+       gap (estimate), so a short firing could re-arm with the gap open.
+     - serious
+     - Not changed yet.
+     - Own rows ``fires_1ma`` and ``fires_release``.
+   * - F3
+     - The follower's gate adds about 0.1 pF to the divider tap (estimate).
+     - minor
+     - None needed: the bus pull at firing fell from 35 mV to 0.2 mV.
+     - Step-down and detect benches.
+   * - F4
+     - The followers draw two bias units each at all times.
+     - minor
+     - Within the 12 uA limit and the 8 uA stretch goal.
+     - Quiescent row at tt.
+   * - F5
+     - The source hold had the same charge dump onto ``fb_dn``.
+     - serious
+     - The source hold has its own follower.
+     - Detect bench at the three corners: the source path holds through the
+       low step.
+   * - F6
+     - At enable ``slow`` takes about 2 us to slew to the bus. If ``release``
+       came sooner with the rail above Vup, the sink path could fire on
+       arming (estimate).
+     - minor
+     - None needed while ``release`` follows the bias by several
+       microseconds.
+     - Start-up bench.

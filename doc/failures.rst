@@ -343,3 +343,12 @@ MP's well weakly tied in operation (slow_cold, code 15)
    supplied from the well with ``release`` at its input, held the well, but
    the held-rail start-up run at slow_cold then took over 5 minutes instead
    of 31 s, so it was not kept and the finding stays open.
+
+Window and code sweeps stopping once the holds had followers
+   With each hold switched to its follower whenever its path was disarmed,
+   the recent-level node moved by the follower's offset as the other side's
+   activity flag switched in a DC sweep, and 21 of 180 window runs and the
+   codes sweep at tt stopped at such a point (whole sign-off run). Each hold
+   now ties the node to the bus itself while disarmed, as before, and to the
+   follower only while fired, which no DC sweep reaches. All 30 window
+   samples at tt, code 15, which had lost 9, then completed.

@@ -6,12 +6,16 @@
 XRS fb slow vss rhigh w=0.5u l=4700u
 XCS slow vss cap_cmim w=36u l=36u
 
-* Hold the recent level at the bus while disarmed or fired, so that neither
-* arming nor a release can fire the detector. The hold is driven from a
-* follower, because by the time the path fires the recent level can lag the
-* bus by 60 mV, and 2 pF switched straight onto the divider tap pulled the
-* bus 35 mV below vref and starved the buffer.
-XMPC slow pre copy vss sg13_lv_nmos w=1u l=0.13u
+* Hold the recent level at the bus while disarmed, so that arming cannot fire
+* the detector, and at a follower of the bus while fired, so that a release
+* cannot. By the time a path fires the recent level can lag the bus by 60 mV,
+* and 2 pF switched straight onto the divider tap pulled the bus 35 mV past
+* vref and starved the buffer. While disarmed the hold never lets such a lag
+* build up, and it ties the node to the bus itself, so that no DC sweep
+* sees the follower's offset switch in as the other side's flag changes.
+XIA arm_b arm vdd vss sg13g2_inv_1
+XMPA slow arm_b fb vss sg13_lv_nmos w=1u l=0.13u
+XMPC slow fire copy vss sg13_lv_nmos w=1u l=0.13u
 
 * follower of the bus, two bias units, pair and mirror as in the comparators
 XMFT copy_tail vbp vdd vdd sg13_lv_pmos w=2u l=2u
