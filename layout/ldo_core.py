@@ -587,6 +587,10 @@ class Block:
                 via(cell, x1, ty, 3, 4)
             if net in self.ports:
                 x1 = self.edge
+            # Stretch the track of a net with one lone exit, such as an
+            # unused gate output, to Metal3's minimum area.
+            if x1 - x0 < 0.3:
+                x0, x1 = x0 - 0.15, x1 + 0.15
             box(cell, "Metal3", x0 - 0.1, ty - TRACK_WIDTH / 2, x1 + 0.1, ty + TRACK_WIDTH / 2)
             self.tracks.setdefault(net, []).append((ty, x0, x1))
         for net, rx in riser_x.items():
@@ -1084,7 +1088,7 @@ def ffwd_logic():
         "MYS": ("n", "late", "young_b", "snap", 0.5, 0.5, 1),
         "MYF": ("n", "snap", "fire", "vss", 0.5, 0.13, 1),
     }
-    ports = ["vdd", "vss", "det", "win", "arm", "low_sense", "fire", "fire_b", "kick_b", "pre"]
+    ports = ["vdd", "vss", "det", "win", "arm", "low_sense", "fire", "fire_b", "kick_b"]
     first = ["XS", "XBL", "XLB", "XYB", "XYI", "XH", "XRL"]
     second = ["XR", "XQ", "XQN", "XFB", "XDB", "XK", "XP"]
     # split the one-shot delay into five segments
@@ -1103,7 +1107,8 @@ def ffwd_side(name):
     """Devices of one side's feed-forward that are not in its shared cells."""
     segments = 100
     table = {
-        "MPC": ("n", "slow", "pre", "copy", 1, 0.13, 1),
+        "MPA": ("n", "slow", "arm_b", "fb", 1, 0.13, 1),
+        "MPC": ("n", "slow", "fire", "copy", 1, 0.13, 1),
         "MK": ("p", "kick_leg", "kick_gate", "vdd", 12, 2, 6),
         "MKS": ("p", "drive", "kick_b", "kick_leg", 2, 0.13, 1),
         "MZ": ("n", "drive", "fire_b", "vss", 0.5, 0.13, 1),
@@ -1118,15 +1123,17 @@ def ffwd_side(name):
     # recent level, 4700 um of rhigh as 100 segments, and its capacitor
     recent = [("fb" if k == 0 else f"s{k}", "slow" if k == segments - 1 else f"s{k + 1}", 47)
               for k in range(segments)]
-    ports = ["vdd", "vss", "fb", "vbp", "drive", "slow", "pre", "fire_b", "kick_b", "low_sense"]
+    cells = {"XIA": ("sg13g2_inv_1", {"A": "arm", "Y": "arm_b"})}
+    ports = ["vdd", "vss", "fb", "vbp", "drive", "slow", "arm", "fire", "fire_b", "kick_b", "low_sense"]
     # follower pair in common centroid, its mirror interdigitated
     pair = {"A": table["MF1"], "B": table["MF2"]}
     mirror = {"A": table["MF3"], "B": table["MF4"]}
     rows = [
         ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MK", "MKS", "MRP"]) + [Tap("n", "vdd")]
                           + devices_of(table, ["MFT"]) + [Group("dABBAABBAd", pair, "vdd"), Tap("n", "vdd")])),
-        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["MPC", "MZ", "MR"]) + [Tap("p", "vss")]
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["MPA", "MPC", "MZ", "MR"]) + [Tap("p", "vss")]
                           + [Group("dABABd", mirror, "vss"), Tap("p", "vss")])),
+        ("std", "vss", pack(std_of(cells), start=2.0)),
         ("res", "vss", pack([Chain([("vbp", "kick_gate", 68)], well="vdd"), Chain(recent)], gap=3.0)),
         ("cap", "vss", pack([Cap("slow", "vss", 36)])),
     ]
@@ -1165,13 +1172,14 @@ def core():
     stage = output_stage()
 
     def side(prefix, fb):
-        return {"fb": fb, "drive": f"ff_{prefix}", "slow": f"{prefix}_slow", "pre": f"{prefix}_pre",
-                "fire_b": f"{prefix}_fire_b", "kick_b": f"{prefix}_kick_b", "low_sense": f"{prefix}_low_sense"}
+        return {"fb": fb, "drive": f"ff_{prefix}", "slow": f"{prefix}_slow", "arm": f"arm_{prefix}",
+                "fire": f"fire_{prefix}", "fire_b": f"{prefix}_fire_b", "kick_b": f"{prefix}_kick_b",
+                "low_sense": f"{prefix}_low_sense"}
 
     def latch(prefix, detector, window):
         return {"det": detector, "win": window, "arm": f"arm_{prefix}", "fire": f"fire_{prefix}",
                 "low_sense": f"{prefix}_low_sense", "fire_b": f"{prefix}_fire_b",
-                "kick_b": f"{prefix}_kick_b", "pre": f"{prefix}_pre"}
+                "kick_b": f"{prefix}_kick_b"}
 
     # block, net map from its ports to the core's nets
     left = [
