@@ -27,18 +27,18 @@ made yet is marked open.
      - Flat bias, hold legs of about 7.5 mA, cross clamps and mutual
        disarming: a firing path or an active linear loop clamps the other
        gate and disarms the other path.
-     - Rows ``no_overlap`` and ``undershoot`` at fast_hot, code 15. Open:
-       at fast_hot the source edge has moved above Vup (R13), so the step
-       bench finds no sink edge at code 15 and prints no figure.
+     - Whole sign-off run on KLU options, schematic: undershoot 38.7 and
+       41.3 mV at fast_hot, codes 0 and 15, one firing each; overlap
+       over the burst 14.0 uA at fast_hot, so no_overlap stays open.
    * - R2
      - A PTAT bias spreads the 2 uA tail from 1.2 to 3.6 uA over corners, so
        the source loop cannot reach 2 mA at slow_cold.
      - serious
      - VGS-over-rhigh reference, flat within 11 percent over the three
        corners in its block testbench.
-     - Row ``phase_margin`` at slow_cold, 2 mA. Open: not run at slow_cold,
-       and at tt only code 0, 0.1 mA gives a figure (84.7 and 90.1 degrees).
-       The sink operating points abort with a NaN from the MOS model.
+     - Whole sign-off run on KLU options, schematic: the source loop at
+       2 mA gives no figure at tt code 15 and at slow_cold, where its
+       OTA carries 64 to 83 percent of its tail. Open.
    * - R3
      - slow_cold, code 0, 5 to 0 mA: a 3 uA leg needs about 105 ns to slew
        0.6 pF on ``gn``.
@@ -46,9 +46,8 @@ made yet is marked open.
      - ``gn`` carries only MN (80 um) and the diode stack, about 0.15 pF, and
        the sink leg is 7 uA, so ``gn`` slews in about 15 ns. No separate kick
        was needed in the first cut.
-     - Row ``overshoot`` at slow_cold, code 0. Open: 30.6 mV in a step-down
-       run before node damping was set, and the sign-off run aborts there
-       with the simulator fault of the design failures list.
+     - Whole sign-off run on KLU options, schematic: overshoot 51.6 mV
+       at slow_cold, code 0, one sink firing.
    * - R4
      - With the buck equal to the load the loop bench measures the device at
        0.4 uA, and a load cannot bias the sink loop.
@@ -64,24 +63,26 @@ made yet is marked open.
      - serious
      - MP and MN have their own pins ``vddp`` and ``vssp``, and the benches
        read the device currents there.
-     - Row ``no_overlap``: 10.3 uA at tt, burst bench, for under 1 ns
-       while the gp clamp charges MP's gate through ``vddp``; unmet. The
-       clamps now return to ``vdd`` and ``vss``, which removed an 80 uA
-       reading of the same kind on gn.
+     - Whole sign-off run on KLU options, schematic: no_overlap 5.6 uA
+       at tt and 14.0 uA at fast_hot (burst), unmet at fast_hot;
+       slow_cold stops at 17.1 us.
    * - R6
      - A one-stage sink mirror of minimum units puts 0.41 pF on ``gn``, and
        the ``gn`` pole sits too close to the crossover at code 0, fast_hot.
      - fatal
      - Direct NMOS mirror, its diode a stack of three 0.15/0.13 devices, so
        ``gn`` carries only MN's own capacitance.
-     - Row ``phase_margin`` at fast_hot, code 0, 0.1 mA. Open: not run at
-       fast_hot.
+     - Whole sign-off run on KLU options, schematic: sink loop 70.5
+       degrees or more at fast_hot, code 0, 0.1 mA (loop bench, 24
+       points).
    * - R7
      - With the bias spread, N must be about 2600 at slow_cold, and gm rises
        to 45 uS at fast_hot.
      - fatal
      - Flat bias, N of about 1000 (sink) and 1500 (source).
-     - Row ``phase_margin`` at both extremes. Open: not run there.
+     - Whole sign-off run on KLU options, schematic: 69.1 degrees or
+       more at every point that gives a figure; four 2 mA points give
+       none (pending list).
    * - R8
      - slow_cold, code 15: a 0.18 uA detector sees 0.22 mV/ns of bus slope
        and needs 84 ns, giving 87 mV of undershoot.
@@ -89,17 +90,16 @@ made yet is marked open.
      - Speed-up capacitors of about 1 pF hold each bus at 0.77 of a fast
        rail step or more (divider testbench, all corners). The fall and rise
        detectors run at 0.5 uA.
-     - Row ``undershoot`` at slow_cold, code 15: 33.7 mV (step-up bench,
-       schematic). Row ``overshoot`` there aborts with the simulator fault
-       of the design failures list, so it is open.
+     - Whole sign-off run on KLU options, schematic: undershoot at
+       slow_cold, code 15, gives no figure, because the step run's
+       operating point fails; overshoot there 36.9 mV.
    * - R9
      - fast_hot: a 20 mA sink leg releases inside the window and drives the
        rail through Vdown while MN still conducts.
      - serious
      - As R1, and a path fires only while its bus is past ``vref`` (S1).
-     - Rows ``no_overlap`` and ``function`` at fast_hot: 20.8 uA and 120 mV
-       (burst bench), both unmet, because MP leaks inside the window there
-       (R13).
+     - Whole sign-off run on KLU options, schematic: function 87.3 mV at
+       fast_hot (burst), met; no_overlap 14.0 uA there, unmet.
    * - R10
      - Interdigitated 1 um diode fingers put 1.9 pF on ``gn``.
      - serious
@@ -132,13 +132,10 @@ made yet is marked open.
      - fatal
      - Bias-derived bleeds of about 100 nA on ``gp`` and ``gn``, and cross
        clamps.
-     - Rows ``no_overlap``, ``function`` and the window rows at fast_hot.
-       Open, and the case holds in a new form: at fast_hot, code 0, with
-       the rail at Vset, the source mirror's own 5 um NMOS leaks about
-       70 nA into gp from a gate at 52 mV, and MP carries 71 uA. The
-       source edge sits 27 mV above Vset (operating point of the step-up
-       deck, fast_hot, code 0). A 25 nA bleed on the mirror's input did
-       not move it.
+     - Whole sign-off run on KLU options, schematic: every window sample
+       that completes has at most 0.94 uA inside the window at fast_hot;
+       the source path now releases at fast_hot (detect bench), where
+       before it held MP at 0.17 mA inside the window.
    * - R14
      - ``vref`` at 0.20 V, code 15: Vup falls below the rail, MN sinks
        3 mA, and the source path fires against it.
@@ -153,27 +150,26 @@ made yet is marked open.
      - serious
      - Legs of about 7.5 mA, cross clamps and disarming, and each path needs
        its bus past ``vref`` (S1).
-     - Rows ``no_overlap`` and ``function`` at fast_hot: 20.8 uA and 120 mV
-       (burst bench), both unmet, because MP leaks inside the window there
-       (R13).
+     - As R9.
    * - S1
      - After a burst the rail rests at Vup, and a 0 to 5 mA step fires the
        source path 20 mV later, at Vset plus 5 mV, inside the dead zone.
      - serious
      - Each path fires only while its fall or rise detector and its own
        window comparator (bus past ``vref``) both agree.
-     - Burst bench, figure ``inside_ns`` (own row): 145 ns at tt and 0 ns
-       at fast_hot. slow_cold aborts, so the row stays open.
+     - Whole sign-off run on KLU options, schematic: 180.1 ns at tt and
+       174.8 ns at fast_hot (burst), met; slow_cold stops, so the row
+       stays open.
    * - S2
      - The release rule assumed the load still takes 5 mA. A 1 mA step fires
        the full leg, and the rail rebounds 4.5 mA times the release time.
      - serious
      - The step bench also reports the rebound above Vup and runs a 1 mA
        step. The leg is not yet reduced as the deficit falls.
-     - Step-up bench, figures ``rebound_mv`` and ``rebound_1ma_mv`` (own
-       rows): the rail stays 50 mV or more below Vup after both steps at
-       tt and slow_cold, codes 0 and 15. The leg is still open as a design
-       item, and fast_hot is not measured (R13).
+     - Whole sign-off run on KLU options, schematic: the rail stays 47
+       mV or more below Vup after the 5 mA step and 41 mV after the 1 mA
+       step wherever a step run completes; slow_cold code 15 gives no
+       figure.
    * - S3
      - The model agreement row takes model minus transistors, so a model far
        too optimistic passes.
@@ -210,16 +206,16 @@ Findings T1 to T9 and U1 to U4 come from the review of the first cut and of the 
        points, window sweeps, the codes sweep, the burst at slow_cold and
        several step runs.
      - fatal
-     - Proportional feed-forward, so no path chatters. Every run uses a 100
-       pS node shunt, node damping and noopiter, because with the new core
-       the operating point failed at slow_cold for most codes (design
-       failures list). The loop bench holds the rail through 1 kH from a
-       swept source.
-     - Whole sign-off of the schematic: window, codes, iq and 22 of 24 loop
-       points complete. Open: step_up fast_hot code 15, step_down tt code 15,
-       the slow_cold burst and the 2 mA loop points at slow_cold and fast_hot
-       code 15 still abort. The device that first returns a NaN is not yet
-       known.
+     - Proportional feed-forward, so no path chatters. Every run uses the
+       KLU solver, a 1 pS node shunt, 400 iterations per sweep point, node
+       damping and noopiter (design failures list). The loop bench holds
+       the rail through 1 kH from a swept source and ties both firing nodes
+       low.
+     - Whole sign-off run on KLU options, schematic: KLU solved the cold
+       operating points that had gone to NaN, and the step, burst and
+       detect benches run at trtol=1 (design failures list). Open: 5 of
+       180 window runs, step-up at slow_cold code 15, the burst at
+       slow_cold and the 2 mA loop point at fast_hot code 0 still stop.
    * - T1a
      - DC sweeps held the rail through 1 ohm, so a path switching milliamps
        at its trip left the sweep without a DC solution, and the codes deck
@@ -236,18 +232,17 @@ Findings T1 to T9 and U1 to U4 come from the review of the first cut and of the 
      - The sink amplifier and buffer feed NMOS diodes folded through a PMOS
        mirror into gn, so neither output rises above about 0.5 V and neither
        can draw current from gn.
-     - Loop bench at slow_cold, code 0 and 15, 1 mA: the sink OTA carries 17
-       to 21 percent of its tail. The 2 mA points abort or give no figure, so
-       the row stays open.
+     - Loop bench, schematic: the sink loop gives a figure at every 2 mA
+       point, 90.1 to 109.2 degrees.
    * - T3
      - The fixed hold current ran as a 10 MHz relaxation oscillation with
        about 30 mV of ripple.
      - fatal
      - Proportional buffer switched on by the detector, kick at firing,
        release by replica current after a 0.7 us minimum hold.
-     - Own rows fires_5ma and hold_ripple: one firing at slow_cold and
-       fast_hot code 0, but 2 and 4 firings at tt and 22 to 87 mV of ripple
-       on the measured definition, so both stay open.
+     - Whole sign-off run on KLU options, schematic: one firing per edge
+       except step-up at slow_cold, code 0 (two); hold ripple 6.0 to
+       45.0 mV on the bench's definition, so the ripple rows stay open.
    * - T4
      - The comparators' 1 um2 pairs gave about 6 mV of offset sigma, beyond
        the half-window at the rail.
@@ -291,8 +286,9 @@ Findings T1 to T9 and U1 to U4 come from the review of the first cut and of the 
      - The whole CI took about an hour, and one burst run over 20 minutes.
      - serious
      - No chatter, trtol dropped from the transient decks.
-     - Step runs take 20 to 60 s and the burst at tt 151 s in single-bench
-       runs. The CI log prints each configuration's wall time.
+     - The whole sign-off of signoff/ldo.toml ran in 21 minutes on 8
+       shared cores; the step runs take 40 to 80 s and the burst at
+       slow_cold about 4 minutes.
    * - U1
      - Releasing the buffer at 1 mA would leave the linear loop 22 mV short,
        and the path would cycle.
@@ -300,22 +296,25 @@ Findings T1 to T9 and U1 to U4 come from the review of the first cut and of the 
      - Release at 50 nA of replica current, about 0.1 mA at the device. The
        window comparator does not end a path, because it trips 11 mV beyond
        the edge (change reviewed, V5).
-     - Own rows fires_5ma and fires_1ma; open where more than one firing
-       remains.
+     - Whole sign-off run on KLU options, schematic: one firing per edge
+       for 5 and 1 mA wherever a step run completes, except slow_cold,
+       code 0, 5 mA (two).
    * - U2
      - A PMOS-input sink buffer saturates below MN's 2 mA gate level at
        slow_cold.
      - fatal
      - The sink buffer's diode is folded into gn like the linear path's.
-     - Row overshoot at slow_cold: 56.7 mV from the sink edge, 137 mV from
-       the source edge, so the row stays open.
+     - Whole sign-off run on KLU options, schematic: overshoot 36.9 to
+       53.1 mV at every corner and code, the worse of both starting
+       edges, met.
    * - U3
      - At firing the bus is only 7 to 18 mV past vref, so the buffer alone
        delivers a fraction of its tail.
      - serious
      - One-shot kick of 3 uA for about 40 ns into the buffer's diode, and a
        preamplifier of gain two before the buffer's output pair.
-     - Row undershoot: 39.3 and 56.4 mV at slow_cold, codes 0 and 15.
+     - Whole sign-off run on KLU options, schematic: undershoot 37.0 to
+       54.1 mV wherever a step run completes.
    * - U4
      - A 100 nA bleed on gn or on the diode node costs 9 to 13 mV at the rail
        at code 15.

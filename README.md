@@ -30,26 +30,26 @@ snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-r
 
 ## Results
 
-All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl` with estimated wire loads) and come from one whole sign-off run of the sources as committed, `signoff run signoff/ldo.toml`, which ended SIGNOFF OPEN in 20 minutes on 8 shared cores. The core is drawn (see Layout below), but these benches still simulate its schematic, and the real-number model is not built, so no figure here comes from a layout or the model. Every window figure is the mean plus or minus three sigma of 30 mismatch samples. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
+All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl` with estimated wire loads) and come from one whole sign-off run of the netlists as committed, `signoff run signoff/ldo.toml`, which ran in 21 minutes on 8 shared cores. It ended SIGNOFF FAIL only because the fault check of the planted swapped detector could not run at slow_cold, which is now listed. The core is drawn (see Layout below), but these benches still simulate its schematic, and the real-number model is not built, so no figure here comes from a layout or the model. Every window figure is the mean plus or minus three sigma of the 30 mismatch samples that completed. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench, codes |
 |---|---|---|---|---|---|---|
-| Quiescent current | at most 12 uA (stretch 8) | 7.60 uA (6.82 at code 15) | not required | not required | yes | `iq`, codes 0 and 15 |
-| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 53.3, 79.0 mV | 39.3, 56.4 mV | 57.0 mV, code 15 no figure | no | `step_up`, codes 0 and 15 |
-| Overshoot above Vup, 5 to 0 mA | at most 100 mV | 125.9 mV, code 15 aborted | 137.1, 83.6 mV | 127.9, 65.6 mV | no | `step_down`, codes 0 and 15 |
-| Phase margin, 0.1 to 2 mA | at least 50 degrees | 43.7 (sink, code 15, 0.1 mA) to 94.6 | 13.6 (sink, code 15, 0.1 mA) to 108.7 | 72.9 to 91.6 | no | `loop`, 8 of 24 points give no figure |
-| Vdown error | within 20 mV | -9.1 to 13.4 mV | -10.3 to 12.2 mV | -14.4 to 18.2 mV | no, 10 of 180 runs give no value | `window`, codes 0 and 15 |
-| Vup error | within 20 mV | up to 19.1 mV | up to 22.8 mV | up to 13.0 mV | no | `window`, codes 0 and 15 |
-| Code steps | 15 to 25 mV | 20.10 to 20.42 mV | not required | not required | yes | `codes`, all 16 codes |
-| Burst excursion outside the window | at most 100 mV | 81.9 mV | aborted at 3.4 us | 152.6 mV | tt only | `burst`, code 8 |
-| Overlap of the two devices | at most 10 uA | 6.9 uA | aborted | 39.8 uA | no | `burst`, code 8 |
-| Start-up to bias within 10 percent | at most 50 us | 4.1 to 26.3 us over the corners | | | yes | `startup`, code 8 |
+| Quiescent current | at most 12 uA (stretch 8) | 8.11 uA (7.48 at code 15) | not required | not required | yes (stretch no) | `iq`, codes 0 and 15 |
+| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 37.0, 39.3 mV | 54.1 mV, code 15 no figure | 38.7, 41.3 mV | no, one run gives no figure | `step_up`, codes 0 and 15 |
+| Overshoot above Vup, 5 to 0 mA | at most 100 mV | 53.1, 39.6 mV | 51.6, 36.9 mV | 53.1, 43.1 mV | yes | `step_down`, codes 0 and 15 |
+| Phase margin, 0.1 to 2 mA | at least 50 degrees | 69.1 degrees or more wherever a point gives a figure | | | no, 4 of 24 points give no figure | `loop`, codes 0 and 15 |
+| Vdown error | within 20 mV | -14.7 to 8.0 mV | -17.0 to 5.7 mV | -11.4 to 11.6 mV | no, 5 of 180 runs give no value | `window`, codes 0 and 15 |
+| Vup error | within 20 mV | -9.5 to 9.1 mV | -6.0 to 11.4 mV | -13.3 to 5.4 mV | no, as above | `window`, codes 0 and 15 |
+| Code steps | 15 to 25 mV | 19.88 to 20.03 mV | not required | not required | yes | `codes`, all 16 codes |
+| Burst excursion outside the window | at most 100 mV | 58.4 mV | stopped at 17.1 us | 87.3 mV | tt only | `burst`, code 8 |
+| Overlap of the two devices | at most 10 uA | 5.6 uA | stopped | 14.0 uA | no | `burst`, code 8 |
+| Start-up to bias within 10 percent | at most 50 us | 16.1 us | 10.9 us | 4.1 us | yes | `startup`, code 8 |
 
-The project's own rows, from the same run, are listed with their figures in `signoff/pending` where they are not met. The sink `vref` comparator's current with `vref` at 0.20 V is met at every corner (at most 0.12 uA). No detector fires with a static bus in any sample that completes.
+Of the project's own rows, the reverse current into a ramping supply (at most 2.1 uA), the sink current with `vref` at 0.20 V, one firing per falling load edge, and both rows of the detector-direction bench (`detect`) are met at every corner. The others are listed in `signoff/pending` with their figures.
 
 ![Rail and device currents over the burst profile, tt, code 8](doc/burst_tt.png)
 
-The plot above is the `burst` bench at tt, code 8, from the same run (drawn by `tools/plot_burst.py`). Each load edge fires its path once or twice: the kick takes the device to about 10 mA for 40 ns, and the buffer then follows the rail's error down as the buck catches up, without the relaxation oscillation of the first cut. When the load falls, the rail crosses the whole window before the sink path fires, because the sink's window comparator trips about 11 mV beyond Vup, and it rises up to 80 mV above Vup. At slow_cold the burst run stops at 3.4 us with 'timestep too small'. The design failures and the design review under `doc/` describe the open items.
+The plot above is the `burst` bench at tt, code 8, from the run of the table (drawn by `tools/plot_burst.py`). Each load edge fires its path once: the kick takes the device to about 12 mA for 40 ns, and the buffer then follows the rail's error down as the buck catches up. When the load falls, the rail crosses the whole window before the sink path fires and rises up to 58 mV above Vup. The design failures and the design review under `doc/` describe the open items.
 
 ## Layout
 
@@ -62,9 +62,9 @@ The core `ldo_core` is drawn by `layout/ldo_core.py` with klayout.db and the kit
 | Check | Result |
 |---|---|
 | DRC, kit deck | 0 errors |
-| LVS | matches with `signoff extract signoff/core.toml`; `lvs` in the run refuses the four `cparasitic` wire loads that `spice/core.sp` still holds (listed in `signoff/pending`) |
-| Size | 270.9 um by 759.2 um (205,660 um2) |
-| Core idle current, extracted, tt | 6.04 uA (own row at most 11.5 uA, the specification's 12 uA less the divider's 0.5 uA budget) |
+| LVS | 377 devices and 194 nets match against `spice/core.sp` without its four `cparasitic` wire loads (scratch configuration); `lvs` in the run refuses those loads, which `spice/core.sp` still holds (listed in `signoff/pending`) |
+| Size | 271.3 um by 781.7 um (212,070 um2) |
+| Core idle current, extracted, tt | 6.97 uA from `make core` on the drawn core as committed (own row at most 11.5 uA, the specification's 12 uA less the divider's 0.5 uA budget) |
 
 ## Running it
 
