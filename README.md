@@ -76,7 +76,7 @@ Run the main job, the readout-burst profile at tt and code 8, with a plot of the
 make demo
 ```
 
-Run the tests (regenerate the netlists and the layout, the unit tests, the sign-off of every configuration in `signoff/`, the rule script on the drawn core, then the open items). On a clean clone with eight cores `.ci/run` took 19 minutes, of which `signoff/ldo.toml` took 17 and `signoff/core.toml` 1.5. `make unit` alone takes about 10 s:
+Run the tests (regenerate the netlists and the layout, the unit tests, the sign-off of every configuration in `signoff/`, the rule script on the drawn core, then the open items). On a clean clone with eight cores `.ci/run` took 17 minutes, of which `signoff/ldo.toml` took 15 and `signoff/core.toml` 1.5. `make unit` alone takes about 10 s:
 
 ```
 make check
