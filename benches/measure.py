@@ -179,10 +179,15 @@ def static_fires(table):
 
 # Transients
 
+def rising_edge_times(time, logic, half):
+    """Times at which a logic signal goes high, the first sample's if it starts high."""
+    high = logic > half
+    return time[high & np.concatenate(([True], ~high[:-1]))]
+
+
 def rising_edges(logic, half):
     """Number of times a logic signal goes high, counting a signal high from the start."""
-    high = logic > half
-    return int(high[0]) + int(np.count_nonzero(high[1:] & ~high[:-1]))
+    return len(rising_edge_times(np.arange(len(logic)), logic, half))
 
 
 def hold_ripple(rail, active, recovers_upward):
@@ -516,8 +521,7 @@ def bench_detect(folder):
     expected = {"src": "fall", "snk": "rise"}
     fires, delays = {"src": {}, "snk": {}}, []
     for path in fires:
-        high = column(table, f"fire_{path}_v")[judged] > half
-        edge_times = time[judged][high & np.concatenate(([True], ~high[:-1]))]
+        edge_times = rising_edge_times(time[judged], column(table, f"fire_{path}_v")[judged], half)
         for window, (begin, end) in windows.items():
             inside = edge_times[(edge_times >= begin) & (edge_times < end)]
             fires[path][window] = len(inside)
