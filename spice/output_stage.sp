@@ -10,7 +10,8 @@ XMP out gp vddp mp_well sg13_lv_pmos w=240u l=0.13u ng=80
 * cannot feed a held-up rail back into a ramping supply. The well is fed from
 * vdd, which is joined to vddp outside, to keep the gate clamp's charge out of
 * MP's own pin.
-* WV, 8 um: well within 1 mV of vdd at slow_cold with MP fully on, rail up to 0.70 V
+* WV, 8 um: well within 0.6 mV of vdd at slow_cold with MP fully on and the
+* rail up to 0.70 V, but only with nothing else drawn from the well
 XWV mp_well out vdd mp_well sg13_lv_pmos w=8u l=0.13u
 * WO carries only leakage while it holds the well at a held-up rail
 XWO mp_well vdd out mp_well sg13_lv_pmos w=2u l=0.13u
