@@ -16,6 +16,10 @@ XCORE vdd vddp 0 vssp out vref fb_dn fb_up en_core release bias_ok vref_ok ldo_c
 Vinj_dn dn_dac fb_dn DC 0 AC 1
 Vinj_up up_dac fb_up DC 0 AC 0
 XCFD fb_dn 0 cparasitic c=20f
+XCGP xcore.gp 0 cparasitic c=30f
+XCGN xcore.gn 0 cparasitic c=30f
+XCBP xcore.vbp 0 cparasitic c=50f
+XCBN xcore.vbn 0 cparasitic c=50f
 XCFU fb_up 0 cparasitic c=20f
 
 * rail with the buck held at zero, device current set by a DC source

@@ -37,12 +37,6 @@ XFFN vdd vss fb_up vref_f vbp vbn ff_snk arm_snk fire_snk ffwd_snk
 XOUT vdd vddp vss vssp out gp gn release src_active snk_active fire_src fire_snk
 + arm_src arm_snk output_stage
 
-* wire loads
-XCGP gp vss cparasitic c=30f
-XCGN gn vss cparasitic c=30f
-XCBP vbp vss cparasitic c=50f
-XCBN vbn vss cparasitic c=50f
-
 * Decouple both bias lines. The comparators and legs that switch on them
 * otherwise close a fast loop through their own tails, which stops the
 * transient at each feed-forward event.
