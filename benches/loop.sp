@@ -12,15 +12,15 @@ XDAC vdd 0 out dn_dac up_dac
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15
 + en_core en_core_b ldo_dac
-XCORE vdd vddp 0 vssp out vref fb_dn fb_up en_core release bias_ok vref_ok ldo_core
+XCORE vdd vddp vss vssp out vref fb_dn fb_up en_core release bias_ok vref_ok ldo_core
+Vss vss 0 0
 Vinj_dn dn_dac fb_dn DC 0 AC 1
 Vinj_up up_dac fb_up DC 0 AC 0
 XCFD fb_dn 0 cparasitic c=20f
-XCGP xcore.gp 0 cparasitic c=30f
-XCGN xcore.gn 0 cparasitic c=30f
-XCBP xcore.vbp 0 cparasitic c=50f
-XCBN xcore.vbn 0 cparasitic c=50f
 XCFU fb_up 0 cparasitic c=20f
+
+* the drawn core's wiring
+.include ../spice/core_wiring.sp
 
 * rail with the buck held at zero, device current set by a DC source
 Cout out 0 10n

@@ -21,13 +21,10 @@ XDAC vdd vss out fb_dn fb_up
 * core
 XCORE vdd vddp vss vssp out vref fb_dn fb_up en_core release bias_ok vref_ok ldo_core
 
-* wiring of the core's gate and bias nets
-* The drawn core carries these on its own nets, so they are reached by name
-* here and the core's schematic stays free of ideal elements for LVS.
-XCGP xcore.gp vss cparasitic c=30f
-XCGN xcore.gn vss cparasitic c=30f
-XCBP xcore.vbp vss cparasitic c=50f
-XCBN xcore.vbn vss cparasitic c=50f
+* wiring of the drawn core
+* Its capacitors sit on the core's inner nets, reached by name from here, so
+* that the core's schematic stays free of ideal elements for LVS.
+.include core_wiring.sp
 
 * wire loads between the blocks
 XCFD fb_dn vss cparasitic c=20f
