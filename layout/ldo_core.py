@@ -1081,7 +1081,6 @@ def ffwd_logic():
         "XFB": ("sg13g2_inv_1", {"A": "fire", "Y": "fire_b"}),
         "XDB": ("sg13g2_buf_1", {"A": "delay", "X": "delay_b"}),
         "XK": ("sg13g2_nand2_1", {"A": "fire", "B": "delay_b", "Y": "kick_b"}),
-        "XP": ("sg13g2_nand2_1", {"A": "arm", "B": "fire_b", "Y": "pre"}),
     }
     # timer snap
     table = {
@@ -1090,7 +1089,7 @@ def ffwd_logic():
     }
     ports = ["vdd", "vss", "det", "win", "arm", "low_sense", "fire", "fire_b", "kick_b"]
     first = ["XS", "XBL", "XLB", "XYB", "XYI", "XH", "XRL"]
-    second = ["XR", "XQ", "XQN", "XFB", "XDB", "XK", "XP"]
+    second = ["XR", "XQ", "XQN", "XFB", "XDB", "XK"]
     # split the one-shot delay into five segments
     late = [("fire_b" if k == 0 else f"y{k}", "late" if k == 4 else f"y{k + 1}", 68) for k in range(5)]
     rows = [
@@ -1103,37 +1102,48 @@ def ffwd_logic():
     return Block("ffwd_logic", rows, ports)
 
 
-def ffwd_side(name):
-    """Devices of one side's feed-forward that are not in its shared cells."""
-    segments = 100
+def ffwd_hold():
     table = {
-        "MPA": ("n", "slow", "arm_b", "fb", 1, 0.13, 1),
-        "MPC": ("n", "slow", "fire", "copy", 1, 0.13, 1),
-        "MK": ("p", "kick_leg", "kick_gate", "vdd", 12, 2, 6),
-        "MKS": ("p", "drive", "kick_b", "kick_leg", 2, 0.13, 1),
-        "MZ": ("n", "drive", "fire_b", "vss", 0.5, 0.13, 1),
-        "MR": ("n", "low_sense", "drive", "vss", 4, 0.5, 2),
-        "MRP": ("p", "low_sense", "vbp", "vdd", 0.5, 5, 1),
         "MFT": ("p", "copy_tail", "vbp", "vdd", 2, 2, 1),
         "MF1": ("p", "copy_mirror", "fb", "copy_tail", 8, 1, 4),
         "MF2": ("p", "copy", "copy", "copy_tail", 8, 1, 4),
         "MF3": ("n", "copy_mirror", "copy_mirror", "vss", 2, 3, 1),
         "MF4": ("n", "copy", "copy_mirror", "vss", 2, 3, 1),
+        "MPA": ("n", "slow", "arm_b", "fb", 1, 0.13, 1),
+        "MPC": ("n", "slow", "fire", "copy", 1, 0.13, 1),
     }
-    # recent level, 4700 um of rhigh as 100 segments, and its capacitor
-    recent = [("fb" if k == 0 else f"s{k}", "slow" if k == segments - 1 else f"s{k + 1}", 47)
-              for k in range(segments)]
     cells = {"XIA": ("sg13g2_inv_1", {"A": "arm", "Y": "arm_b"})}
-    ports = ["vdd", "vss", "fb", "vbp", "drive", "slow", "arm", "fire", "fire_b", "kick_b", "low_sense"]
+    ports = ["vdd", "vss", "fb", "vbp", "slow", "arm", "fire"]
     # follower pair in common centroid, its mirror interdigitated
     pair = {"A": table["MF1"], "B": table["MF2"]}
     mirror = {"A": table["MF3"], "B": table["MF4"]}
     rows = [
-        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MK", "MKS", "MRP"]) + [Tap("n", "vdd")]
-                          + devices_of(table, ["MFT"]) + [Group("dABBAABBAd", pair, "vdd"), Tap("n", "vdd")])),
-        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["MPA", "MPC", "MZ", "MR"]) + [Tap("p", "vss")]
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MFT"])
+                          + [Group("dABBAABBAd", pair, "vdd"), Tap("n", "vdd")])),
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["MPA", "MPC"]) + [Tap("p", "vss")]
                           + [Group("dABABd", mirror, "vss"), Tap("p", "vss")])),
         ("std", "vss", pack(std_of(cells), start=2.0)),
+    ]
+    return Block("ffwd_hold", rows, ports)
+
+
+def ffwd_side(name):
+    """Devices of one side's feed-forward that are not in its shared cells."""
+    segments = 100
+    table = {
+        "MK": ("p", "kick_leg", "kick_gate", "vdd", 12, 2, 6),
+        "MKS": ("p", "drive", "kick_b", "kick_leg", 2, 0.13, 1),
+        "MZ": ("n", "drive", "fire_b", "vss", 0.5, 0.13, 1),
+        "MR": ("n", "low_sense", "drive", "vss", 4, 0.5, 2),
+        "MRP": ("p", "low_sense", "vbp", "vdd", 0.5, 5, 1),
+    }
+    # recent level, 4700 um of rhigh as 100 segments, and its capacitor
+    recent = [("fb" if k == 0 else f"s{k}", "slow" if k == segments - 1 else f"s{k + 1}", 47)
+              for k in range(segments)]
+    ports = ["vdd", "vss", "fb", "vbp", "drive", "slow", "fire_b", "kick_b", "low_sense"]
+    rows = [
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MK", "MKS", "MRP"]) + [Tap("n", "vdd")])),
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["MZ", "MR"]) + [Tap("p", "vss")])),
         ("res", "vss", pack([Chain([("vbp", "kick_gate", 68)], well="vdd"), Chain(recent)], gap=3.0)),
         ("cap", "vss", pack([Cap("slow", "vss", 36)])),
     ]
@@ -1150,7 +1160,7 @@ def ffwd_snk():
 
 BLOCKS = {"output_stage": output_stage, "bias": bias, "decoupling": decoupling, "ea": ea,
           "drive_src": drive_src, "drive_snk": drive_snk, "ffwd_cmp": ffwd_cmp, "ffwd_buf": ffwd_buf,
-          "ffwd_logic": ffwd_logic, "ffwd_src": ffwd_src, "ffwd_snk": ffwd_snk}
+          "ffwd_logic": ffwd_logic, "ffwd_hold": ffwd_hold, "ffwd_src": ffwd_src, "ffwd_snk": ffwd_snk}
 
 
 # Core: two columns of blocks, ports joined by Metal4 trunks between them
@@ -1168,13 +1178,16 @@ def core():
     ea_cell = ea()
     comparator = ffwd_cmp()
     logic = ffwd_logic()
+    hold = ffwd_hold()
     buffer = ffwd_buf()
     stage = output_stage()
 
     def side(prefix, fb):
-        return {"fb": fb, "drive": f"ff_{prefix}", "slow": f"{prefix}_slow", "arm": f"arm_{prefix}",
-                "fire": f"fire_{prefix}", "fire_b": f"{prefix}_fire_b", "kick_b": f"{prefix}_kick_b",
-                "low_sense": f"{prefix}_low_sense"}
+        return {"fb": fb, "drive": f"ff_{prefix}", "slow": f"{prefix}_slow", "fire_b": f"{prefix}_fire_b",
+                "kick_b": f"{prefix}_kick_b", "low_sense": f"{prefix}_low_sense"}
+
+    def hold_of(prefix, fb):
+        return {"fb": fb, "slow": f"{prefix}_slow", "arm": f"arm_{prefix}", "fire": f"fire_{prefix}"}
 
     def latch(prefix, detector, window):
         return {"det": detector, "win": window, "arm": f"arm_{prefix}", "fire": f"fire_{prefix}",
@@ -1191,6 +1204,7 @@ def core():
         (comparator, {"g1": "vref_f", "g2": "fb_dn", "out": "src_below"}),
         (logic, latch("src", "src_fall", "src_below")),
         (buffer, {"inp": "vref_f", "inn": "fb_dn", "en_b": "src_fire_b", "out": "ff_src"}),
+        (hold, hold_of("src", "fb_dn")),
         (ffwd_src(), side("src", "fb_dn")),
     ]
     right = [
@@ -1201,6 +1215,7 @@ def core():
         (comparator, {"g1": "fb_up", "g2": "vref_f", "out": "snk_above"}),
         (logic, latch("snk", "snk_rise", "snk_above")),
         (buffer, {"inp": "fb_up", "inn": "vref_f", "en_b": "snk_fire_b", "out": "ff_snk"}),
+        (hold, hold_of("snk", "fb_up")),
         (ffwd_snk(), side("snk", "fb_up")),
     ]
 

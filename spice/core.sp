@@ -7,6 +7,7 @@
 .include ffwd_cmp.sp
 .include ffwd_buf.sp
 .include ffwd_logic.sp
+.include ffwd_hold.sp
 .include ffwd_src.sp
 .include ffwd_snk.sp
 .include output_stage.sp

@@ -1,6 +1,6 @@
 * Feed-forward latch and one-shot
 
-.subckt ffwd_logic vdd vss det win arm low_sense fire fire_b kick_b pre
+.subckt ffwd_logic vdd vss det win arm low_sense fire fire_b kick_b
 
 * set while armed, moving and outside the window
 XS set det win arm vdd vss sg13g2_and3_1
@@ -36,7 +36,4 @@ XRD fire_b delay vss rhigh w=0.5u l=68u
 XCD delay vss cap_cmim w=14u l=14u
 XDB delay_b delay vdd vss sg13g2_buf_1
 XK kick_b fire delay_b vdd vss sg13g2_nand2_1
-
-* precharge the detector while disarmed or fired
-XP pre arm fire_b vdd vss sg13g2_nand2_1
 .ends ffwd_logic
