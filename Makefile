@@ -6,7 +6,7 @@ CROSSINGS := crossings/crossings.toml
 BENCHES := iq window codes step_up step_down loop burst startup detect
 PYTHON ?= python3
 
-.PHONY: all netlists layout picture core check unit signoff pending blocks crossings rules demo $(BENCHES)
+.PHONY: all netlists layout picture wiring core check unit signoff pending blocks crossings rules demo $(BENCHES)
 
 all: netlists layout
 
@@ -30,6 +30,11 @@ build/layout/ldo_core.gds: layout/ldo_core.py
 picture: build/layout/ldo_core.gds
 	$(KLAYOUT) -r tools/layout_png.py
 
+# Wiring of the drawn core on the schematic's nets
+wiring: layout
+	signoff extract signoff/core.toml
+	$(PYTHON) tools/core_wiring.py build/extracted/ldo_core.spice spice/core_wiring.sp
+
 # DRC, LVS, extraction and the core's own bench
 core: layout
 	signoff run signoff/core.toml -j 2
@@ -38,7 +43,8 @@ core: layout
 check:
 	tools/ctrl_netlist.sh
 	$(PYTHON) tools/gen_dac.py
-	git diff --exit-code -- spice/ldo_ctrl.sp spice/dac.sp
+	$(MAKE) wiring
+	git diff --exit-code -- spice/ldo_ctrl.sp spice/dac.sp spice/core_wiring.sp
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 	$(MAKE) rules

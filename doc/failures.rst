@@ -352,3 +352,31 @@ Window and code sweeps stopping once the holds had followers
    now ties the node to the bus itself while disarmed, as before, and to the
    follower only while fired, which no DC sweep reaches. All 30 window
    samples at tt, code 15, which had lost 9, then completed.
+
+Window and step sweeps that stop at their first point (fast_hot and slow_cold, code 15)
+   Five window runs and the step-up run at slow_cold, code 15, stopped in
+   the edge sweep, one of them at its first point (fast_hot, code 15,
+   sample 10, run again outside signoff with the debug build). The sweep's
+   first point starts a plain Newton iteration from zero, and in its second
+   iteration a stack node of ``xffp.xl.xyb`` jumped from 0.72 V to 6e7 V, then
+   every node went NaN. The gmin and source stepping that follow start from
+   zero again but still failed, while a separate ``op`` at the same point
+   converged through gmin stepping. Node damping is the difference, because
+   ngspice applies it only in operating points and transient operating
+   points, never in a DC sweep, and the kit's PSP model limits no Newton
+   step. The Sparse solver, four ``optran`` settings with supply ramps of 5
+   to 30 us, more gmin steps and a larger ``itl1`` left the failures in
+   place. Nodesets could only reach the first point, and four of the five
+   window runs stop later in the sweep. Not mended.
+
+Drawn core's wiring as coupling capacitors (window, tt)
+   With the 1620 coupling capacitors of the drawn core's extraction written
+   onto the schematic's nets, the window run's transient operating point at
+   tt no longer converged and the run took over 14 minutes instead of 20 s.
+   Grounded caps alone ran in 13 s, and each quarter of the coupling caps
+   alone gave another result, so the capacitors changed the solver's
+   pivoting, not the circuit's operating point, which they cannot move. The
+   wiring is now written as one capacitor to ``vss`` a net, each coupling
+   capacitor counted in full on both of its nets. The extracted core itself
+   (1046 devices, each finger apart, and 3545 capacitors) took 11 minutes for
+   one window run at tt and stopped at its first point.

@@ -79,6 +79,14 @@ def hierarchical_nets(cells, cell, prefix, nets):
     return nets
 
 
+def farads(text):
+    """A SPICE capacitance, plain or with a scale suffix."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.lower())
+    if not match:
+        raise WiringError(f"unreadable capacitance {text}")
+    return float(match.group(1)) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[match.group(2)]
+
+
 def read_capacitors(path):
     """Wiring capacitors of the extracted netlist, as (net, net, farads)."""
     capacitors = []
@@ -93,16 +101,16 @@ def read_capacitors(path):
         elif inside and head.startswith("c"):
             if len(words) != 4:
                 raise WiringError(f"{path}: unreadable capacitor: {line}")
-            capacitors.append((words[1].lower(), words[2].lower(), float(words[3])))
+            capacitors.append((words[1].lower(), words[2].lower(), farads(words[3])))
     if not capacitors:
         raise WiringError(f"{path}: no capacitor in {TOP}")
     return capacitors
 
 
-def main(extracted, output):
-    sources = [os.path.join(ROOT, "spice", name) for name in sorted(os.listdir(os.path.join(ROOT, "spice")))
-               if name.endswith(".sp")]
-    cells = read_subcircuits(sources + [STDCELL])
+def main(extracted, output, schematics=os.path.join(ROOT, "spice"), stdcell=STDCELL):
+    sources = [os.path.join(schematics, name) for name in sorted(os.listdir(schematics))
+               if name.endswith(".sp") and name != os.path.basename(output)]
+    cells = read_subcircuits(sources + [stdcell])
     if TOP not in cells:
         raise WiringError(f"no subcircuit {TOP} in spice/")
     ports = cells[TOP]["ports"]
