@@ -53,17 +53,19 @@ The plot above is the `burst` bench at tt, code 8, from the run of the table (dr
 
 ## Layout
 
-The core `ldo_core` is drawn by `layout/ldo_core.py` with klayout.db and the kit's PCells, and `make layout` writes `build/layout/ldo_core.gds`. Each subcircuit is its own cell, a stack of device rows with a wiring channel above, between and below them. The input pairs of the error amplifiers, the comparators and the feed-forward buffers are common-centroid with dummies, and the long ones carry well ties between their units. Their load mirrors and the drives' diodes and mirrors are interdigitated, the stacked diode and mirror of each drive as two matched groups. These matched devices are drawn as units, each a share of its netlist device's width and fingers. The error amplifier's output cascode sits in an n-well of its own, because its bulk is its source. MP and MN are one 80-finger and one 40-finger PCell, each with a tie bar along its fingers and source and drain buses of Metal3 to Metal5 over their whole length. The comparators, the latch and one-shot (`ffwd_logic`) and the buffer (`ffwd_buf`) of each feed-forward path are placed as their own cells beside the path's remaining devices. The blocks stand in two columns, and their ports meet on Metal4 trunks between the columns. The left column reaches its trunks on Metal3 and the right column on Metal5, so that joints at the same height never touch. The core's ports and the probed nets `fire_src`, `fire_snk`, `gp` and `gn` are labelled on the trunks, and `out`, `vddp` and `vssp` on the output buses.
+The core `ldo_core` is drawn by `layout/ldo_core.py` with klayout.db and the kit's PCells, and `make layout` writes `build/layout/ldo_core.gds`. Each subcircuit is its own cell, a stack of device rows with a wiring channel above, between and below them. The input pairs of the error amplifiers, the comparators and the feed-forward buffers are common-centroid with dummies, and the long ones carry well ties between their units. Their load mirrors and the drives' diodes and mirrors are interdigitated, the stacked diode and mirror of each drive as two matched groups. These matched devices are drawn as units, each a share of its netlist device's width and fingers. The error amplifier's output cascode sits in an n-well of its own, because its bulk is its source. MP and MN are one 80-finger and one 40-finger PCell, each with a tie bar along its fingers and source and drain buses of Metal3 to Metal5 over their whole length. The comparators, the latch and one-shot (`ffwd_logic`), the buffer (`ffwd_buf`) and the hold (`ffwd_hold`) of each feed-forward path are placed as their own cells beside the path's remaining devices. The blocks stand in two columns, and their ports meet on Metal4 trunks between the columns. The left column reaches its trunks on Metal3 and the right column on Metal5, so that joints at the same height never touch. The core's ports and the probed nets `fire_src`, `fire_snk`, `gp` and `gn` are labelled on the trunks, and `out`, `vddp` and `vssp` on the output buses.
 
 ![Layout of ldo_core](doc/ldo_core.png)
+
+The sign-off of the regulator still simulates the core's schematic, because the extracted core is too slow for it (see `signoff/pending`). To carry the drawn wiring all the same, `make wiring` extracts the core and writes each schematic net's wiring capacitance, 9.4 pF over 186 nets, as one capacitor to `vss` in `spice/core_wiring.sp`, which the top level and the loop bench include. A coupling capacitor is counted in full on both of its nets. `make check` regenerates the file and fails if it differs from the committed one.
 
 `make core` runs `signoff run signoff/core.toml`, which checks DRC, LVS and extraction of the core and simulates its idle bench (`benches/core_idle.sp`) on the extracted netlist. `make picture` redraws the picture above.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | 0 errors |
-| LVS | 377 devices and 194 nets match against `spice/core.sp` without its four `cparasitic` wire loads (scratch configuration); `lvs` in the run refuses those loads, which `spice/core.sp` still holds (listed in `signoff/pending`) |
-| Size | 271.3 um by 781.7 um (212,070 um2) |
+| LVS | 369 devices and 190 nets match against `spice/core.sp` |
+| Size | 267.3 um by 793.7 um (212,130 um2) |
 | Core idle current, extracted, tt | 6.97 uA from `make core` on the drawn core as committed (own row at most 11.5 uA, the specification's 12 uA less the divider's 0.5 uA budget) |
 
 ## Running it
