@@ -426,7 +426,7 @@ as estimates come from those cut-down runs, with the bias unit assumed.
        pull-up on the well net.
      - minor
      - Drawn so.
-     - LVS of the drawn core against ``core.sp`` without its wire loads.
+     - LVS of the drawn core against ``core.sp`` in ``signoff/core.toml``.
    * - F1
      - The follower holds ``slow`` below the bus, -7.1 mV at fast_hot with
        the bus at 0.30 V, with a mismatch sigma of 2.45 mV (estimate), so at
