@@ -341,11 +341,17 @@ Findings T1 to T9 and U1 to U4 come from the review of the first cut and of the 
      - Holds, and worse than stated: the shunt also moved the window edges
        by up to 7 mV at slow_cold. The sign-off now runs on KLU, where every
        operating point at slow_cold solves with a 1 pS shunt, so the shunt
-       is back at 1 pS (1 pA at 1 V against bleeds of 8 nA or more). A
-       start-up case with the start-up circuit disabled is still open.
+       is back at 1 pS (1 pA at 1 V against bleeds of 8 nA or more). With
+       the start-up pull-down (XMKU) taken out of a copy, the reference
+       still started, at tt and at slow_cold, and without the shunt that run
+       stops, so the runs cannot tell whether leakage or the shunt starts
+       it. Still open.
      - Window bench at slow_cold, codes 0, 4, 8 and 15, no mismatch, KLU and
        1 pS: every sweep completes, Vup error 5.1 mV at code 15 against
-       12.5 mV with 100 pS. The start-up case is listed in the pending list.
+       12.5 mV with 100 pS. Scratch start-up runs without XMKU, first
+       transient of the start-up bench: core current 6.99 uA at tt and
+       6.75 uA at slow_cold at 39 us, the same as with XMKU. Listed in the
+       pending list.
    * - V3
      - The proportional error at 5 mA is 56 mV at the rail at slow_cold, code
        15, against 25 mV budgeted.
