@@ -79,7 +79,7 @@ made yet is marked open.
      - With the bias spread, N must be about 2600 at slow_cold, and gm rises
        to 45 uS at fast_hot.
      - fatal
-     - Flat bias, N of about 1000 (sink) and 1500 (source).
+     - Flat bias, N of about 1000 (sink) and 2400 (source).
      - Whole sign-off run on KLU options, schematic: 69.1 degrees or
        more at every point that gives a figure; four 2 mA points give
        none (pending list).

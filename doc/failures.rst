@@ -312,6 +312,22 @@ Loop points with no figure at 2 mA
    code 15, and at slow_cold, where its OTA carries 64 to 83 percent of its
    tail, against the bench's limit of 60 percent.
 
+Source OTA at 83 percent of its tail at 2 mA (loop, slow_cold, code 15)
+   With the 1:5 NMOS mirror and MP's 1:300 diode, MP at 2 mA needed 1.42 uA
+   from an amplifier whose tail reads 1.74 uA at slow_cold. The mirror only
+   reached 1:4.7 there, because its diode sat at 0.57 V against 0.43 V on
+   ``gp``, and the high diode left the output cascode in triode and only
+   0.13 V across M2. The mirror is now 1:8, 8 um on each device of its
+   stack, for an overall ratio of about 1:2400. The loop bench (schematic,
+   every corner) then reads the source OTA at 48 and 58 percent at slow_cold,
+   codes 0 and 15, 36 and 42 percent at tt and 33 percent at fast_hot,
+   code 15, all at 2 mA. The larger mirror gates and the smaller diode
+   current lower the diode node's pole, so the source margin at fast_hot,
+   code 0, 0.1 mA fell from 69.1 to 63.4 degrees. The source edge moved
+   1.1 mV toward its target at tt and 0.9 mV at slow_cold (window, no
+   mismatch). The point at fast_hot, code 0, 2 mA still stops, in the sink
+   side's operating point, with the source side idle.
+
 Source path never released at fast_hot (detect bench)
    With the rail back at the set point, the buffer's output pair still split
    its tail 6.1 to 2.7 uA, and the 1:1 mirror could sink the 2.7 uA only in

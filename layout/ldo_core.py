@@ -925,8 +925,8 @@ def drive_src():
     table = {
         "MD1": ("n", "in", "in", "d1", 1, 0.13, 1),
         "MD2": ("n", "d1", "in", "vss", 1, 0.13, 1),
-        "MO1": ("n", "gp", "in", "o1", 5, 0.13, 5),
-        "MO2": ("n", "o1", "in", "vss", 5, 0.13, 5),
+        "MO1": ("n", "gp", "in", "o1", 8, 0.13, 8),
+        "MO2": ("n", "o1", "in", "vss", 8, 0.13, 8),
         "MBI": ("n", "in", "vbn", "vss", 0.3, 30, 1),
         "MDF": ("n", "drive", "drive", "vss", 4, 0.5, 2),
         "MOF": ("n", "gp", "drive", "f1", 16, 0.5, 8),
@@ -943,8 +943,8 @@ def drive_src():
     boost = {"D": table["MDF"], "O": table["MOF"]}
     rows = [
         ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MP", "MR", "MB"]))),
-        ("n", "vss", pack([Tap("p", "vss"), Group("dOODOOOd", upper, "vss"), Tap("p", "vss"),
-                           Group("dOODOOOd", lower, "vss"), Tap("p", "vss")])),
+        ("n", "vss", pack([Tap("p", "vss"), Group("dOOOODOOOOd", upper, "vss"), Tap("p", "vss"),
+                           Group("dOOOODOOOOd", lower, "vss"), Tap("p", "vss")])),
         ("n", "vss", pack([Tap("p", "vss"), Group("dOODOOOODOOd", boost, "vss"), Tap("p", "vss")]
                           + devices_of(table, ["MSW", "MS"]) + [Tap("p", "vss")] + devices_of(table, ["MBI"])
                           + [Tap("p", "vss")])),

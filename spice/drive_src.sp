@@ -5,13 +5,15 @@
 * diode shares with MP at about 1:300.
 .subckt drive_src vdd vss in drive gp vbp vbn fire active
 
-* Linear path, diode and 1:5 mirror, each a stack of two minimum-length
-* devices. At 85 C a single 5u/0.5u device leaks 60 nA with its gate at vss,
-* and the stack about a tenth of that.
+* Linear path, diode and 1:8 mirror, each a stack of two minimum-length
+* devices. With MP's 1:300 the amplifier holds 2 mA at slow_cold, code 15,
+* on 58 percent of its tail, where 1:5 needed 83 percent. At
+* 85 C a single 5u/0.5u device leaks 60 nA with its gate at vss, and the
+* stack about a tenth of that.
 XMD1 in in d1 vss sg13_lv_nmos w=1u l=0.13u
 XMD2 d1 in vss vss sg13_lv_nmos w=1u l=0.13u
-XMO1 gp in o1 vss sg13_lv_nmos w=5u l=0.13u ng=5
-XMO2 o1 in vss vss sg13_lv_nmos w=5u l=0.13u ng=5
+XMO1 gp in o1 vss sg13_lv_nmos w=8u l=0.13u ng=8
+XMO2 o1 in vss vss sg13_lv_nmos w=8u l=0.13u ng=8
 
 * Pull the diode to vss, about 10 nA. The amplifier's cascode leaves it
 * floating inside the window, and at 85 C a diode left at 50 mV drives the

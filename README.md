@@ -1,6 +1,6 @@
 # snipe-rail
 
-snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-readout rail of an image sensor. It sits beside the rail's buck converter and stays off while the rail is inside a window of ±25 mV around a coded set point (0.40 to 0.70 V in 20 mV steps). When a readout burst pulls the rail below the window, a PMOS sources current from the supply; when the rail rises above it, an NMOS sinks current to ground. Each device has its own linear loop, an OTA whose output current is mirrored to the device at a design ratio of about 1:1500 (source) and 1:2000 (sink). When the rail moves faster than that loop can follow, a feed-forward path fires once: a one-shot kick slews the gate to about 5 mA within 40 ns, and a switched buffer on the same divider tap then adds current in proportion to the rail's error until the buck has caught up. The path releases once the buffer's own current, read by a replica, has fallen to about 0.1 mA at the device. While a path is disarmed or fired, its detector's recent level is held by a follower of the bus, so that the hold never pulls the divider tap. MP sits in a well of its own, switched to the higher of the supply and the rail, so that a rail held up by the buck cannot feed a supply that is still ramping.
+snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-readout rail of an image sensor. It sits beside the rail's buck converter and stays off while the rail is inside a window of ±25 mV around a coded set point (0.40 to 0.70 V in 20 mV steps). When a readout burst pulls the rail below the window, a PMOS sources current from the supply; when the rail rises above it, an NMOS sinks current to ground. Each device has its own linear loop, an OTA whose output current is mirrored to the device at a design ratio of about 1:2400 (source) and 1:2000 (sink). When the rail moves faster than that loop can follow, a feed-forward path fires once: a one-shot kick slews the gate to about 5 mA within 40 ns, and a switched buffer on the same divider tap then adds current in proportion to the rail's error until the buck has caught up. The path releases once the buffer's own current, read by a replica, has fallen to about 0.1 mA at the device. While a path is disarmed or fired, its detector's recent level is held by a follower of the bus, so that the hold never pulls the divider tap. MP sits in a well of its own, switched to the higher of the supply and the rail, so that a rail held up by the buck cannot feed a supply that is still ramping.
 
 ```
  out ──┬─────────────────────────────────────────────────────────┬── out
