@@ -44,8 +44,11 @@ Ridle_src xcore.fire_src 0 100
 Ridle_snk xcore.fire_snk 0 100
 
 * Damp Newton's node steps, which the operating points for the AC runs need
-* far out of the window.
-.options nodedamping=1
+* far out of the window. Allow 1000 iterations at an operating point, because
+* the damping shrinks a runaway stack node of a standard cell by only about a
+* tenth an iteration, and from 1.4 kV that outlasted the default 100 (sink
+* side, fast_hot, code 0, 2 mA).
+.options nodedamping=1 itl1=1000
 
 .control
 set wr_singlescale

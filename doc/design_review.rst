@@ -35,10 +35,10 @@ made yet is marked open.
        the source loop cannot reach 2 mA at slow_cold.
      - serious
      - VGS-over-rhigh reference, flat within 11 percent over the three
-       corners in its block testbench.
-     - Whole sign-off run on KLU options, schematic: the source loop at
-       2 mA gives no figure at tt code 15 and at slow_cold, where its
-       OTA carries 64 to 83 percent of its tail. Open.
+       corners in its block testbench. The source drive's NMOS mirror is
+       1:8.
+     - Loop bench at every corner, schematic: the source OTA carries at
+       most 58 percent of its tail at 2 mA (slow_cold, code 15).
    * - R3
      - slow_cold, code 0, 5 to 0 mA: a 3 uA leg needs about 105 ns to slew
        0.6 pF on ``gn``.
@@ -80,9 +80,8 @@ made yet is marked open.
        to 45 uS at fast_hot.
      - fatal
      - Flat bias, N of about 1000 (sink) and 2400 (source).
-     - Whole sign-off run on KLU options, schematic: 69.1 degrees or
-       more at every point that gives a figure; four 2 mA points give
-       none (pending list).
+     - Loop bench at every corner, schematic: 63.4 degrees or more at
+       all 24 points, the least at fast_hot, code 0, 0.1 mA (source).
    * - R8
      - slow_cold, code 15: a 0.18 uA detector sees 0.22 mV/ns of bus slope
        and needs 84 ns, giving 87 mV of undershoot.

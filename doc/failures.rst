@@ -325,8 +325,20 @@ Source OTA at 83 percent of its tail at 2 mA (loop, slow_cold, code 15)
    current lower the diode node's pole, so the source margin at fast_hot,
    code 0, 0.1 mA fell from 69.1 to 63.4 degrees. The source edge moved
    1.1 mV toward its target at tt and 0.9 mV at slow_cold (window, no
-   mismatch). The point at fast_hot, code 0, 2 mA still stops, in the sink
-   side's operating point, with the source side idle.
+   mismatch).
+
+Sink operating point failed at fast_hot, code 0, 2 mA (loop)
+   The damped operating point at the sink side's held rail (0.486 V) went
+   into gmin stepping, whose first iteration threw the stack nodes of the
+   output stage's arming gates (``XAS``, ``XAN``) to 0.8 and 1.4 kV. Node
+   damping shrank them by only about a tenth an iteration, so dynamic gmin
+   stepping ran out of its 100 iterations, and true gmin stepping, source
+   stepping and the transient operating point failed after it (debug
+   build). Once the source mirror had changed, the fine sweep before it
+   failed too, at its first point, in the same fallback. The loop bench now
+   allows 1000 iterations at an operating point (``itl1``). Dynamic gmin
+   stepping then completes at both places, and the point gives 88.3 and
+   80.4 degrees.
 
 Source path never released at fast_hot (detect bench)
    With the rail back at the set point, the buffer's output pair still split
