@@ -312,6 +312,34 @@ Loop points with no figure at 2 mA
    code 15, and at slow_cold, where its OTA carries 64 to 83 percent of its
    tail, against the bench's limit of 60 percent.
 
+Source OTA at 83 percent of its tail at 2 mA (loop, slow_cold, code 15)
+   With the 1:5 NMOS mirror and MP's 1:300 diode, MP at 2 mA needed 1.42 uA
+   from an amplifier whose tail reads 1.74 uA at slow_cold. The mirror only
+   reached 1:4.7 there, because its diode sat at 0.57 V against 0.43 V on
+   ``gp``, and the high diode left the output cascode in triode and only
+   0.13 V across M2. The mirror is now 1:8, 8 um on each device of its
+   stack, for an overall ratio of about 1:2400. The loop bench (schematic,
+   every corner) then reads the source OTA at 48 and 58 percent at slow_cold,
+   codes 0 and 15, 36 and 42 percent at tt and 33 percent at fast_hot,
+   code 15, all at 2 mA. The larger mirror gates and the smaller diode
+   current lower the diode node's pole, so the source margin at fast_hot,
+   code 0, 0.1 mA fell from 69.1 to 63.4 degrees. The source edge moved
+   1.1 mV toward its target at tt and 0.9 mV at slow_cold (window, no
+   mismatch).
+
+Sink operating point failed at fast_hot, code 0, 2 mA (loop)
+   The damped operating point at the sink side's held rail (0.486 V) went
+   into gmin stepping, whose first iteration threw the stack nodes of the
+   output stage's arming gates (``XAS``, ``XAN``) to 0.8 and 1.4 kV. Node
+   damping shrank them by only about a tenth an iteration, so dynamic gmin
+   stepping ran out of its 100 iterations, and true gmin stepping, source
+   stepping and the transient operating point failed after it (debug
+   build). Once the source mirror had changed, the fine sweep before it
+   failed too, at its first point, in the same fallback. The loop bench now
+   allows 1000 iterations at an operating point (``itl1``). Dynamic gmin
+   stepping then completes at both places, and the point gives 88.3 and
+   80.4 degrees.
+
 Source path never released at fast_hot (detect bench)
    With the rail back at the set point, the buffer's output pair still split
    its tail 6.1 to 2.7 uA, and the 1:1 mirror could sink the 2.7 uA only in
