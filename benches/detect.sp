@@ -19,7 +19,11 @@ set wr_vecnames
 * times that keep the rail's own ramp straight over 100 ns.
 alter @Vsw[pwl] = [ 0 0 2u 0 2.0167u -2 2.075u -72 2.1u -75 5u -75 5.025u -72 5.0833u -2 5.1u 0 10u 0 10.0167u 2 10.075u 72 10.1u 75 ]
 save v(out) v(vdd) v(xdut.release) v(xdut.xcore.fire_src) v(xdut.xcore.fire_snk)
-tran 5n 13u 0 50n
+* Limit the step to 10 ns. While the forced rail sits still the step grows
+* to 35 ns or more, and at slow_cold a latch or timer snap that flips within
+* one step sent Newton to hundreds of volts, and the shorter retry started
+* from there and went NaN.
+tran 5n 13u 0 10n
 let vdd_v = v(vdd)
 let release_v = v(xdut.release)
 let fire_src_v = v(xdut.xcore.fire_src)

@@ -1,5 +1,13 @@
 * Window edges from each device's own current, written to {$table}.txt
-dc Vsw -83 83 1
+
+* Sweep outward from the set point, first down to the source edge and then up
+* to the sink edge. At the set point both paths are idle and every latch has
+* exactly one DC state, while at either end of the grid the path's latch can
+* also hold its fired state. Each loop then only turns on along its sweep.
+* Swept up from the bottom, the source loop turned off on the way, and at
+* slow_cold, code 15, Newton found no solution one point past the edge, where
+* its amplifier leaves the diode node to the bleed.
+dc Vsw 0 -83 -1
 let rail_v = v(out)
 let vset_v = v(force) - v(offset)
 let vdd_v = v(vdd)
@@ -8,5 +16,22 @@ let mn_a = i(Vmn)
 let below_v = v(xdut.xcore.xffp.below)
 let above_v = v(xdut.xcore.xffn.above)
 wrdata {$table}.txt rail_v vset_v vdd_v mp_a mn_a below_v above_v
-meas dc sw_dn find v(sw) when i(Vmp)=10u fall=last
+meas dc sw_dn find v(sw) when i(Vmp)=10u rise=1
+set sw_dn_v = $&sw_dn
+
+* sink half, appended to the same table
+dc Vsw 1 83 1
+let rail_v = v(out)
+let vset_v = v(force) - v(offset)
+let vdd_v = v(vdd)
+let mp_a = i(Vmp)
+let mn_a = i(Vmn)
+let below_v = v(xdut.xcore.xffp.below)
+let above_v = v(xdut.xcore.xffn.above)
+set appendwrite
+unset wr_vecnames
+wrdata {$table}.txt rail_v vset_v vdd_v mp_a mn_a below_v above_v
+unset appendwrite
+set wr_vecnames
 meas dc sw_up find v(sw) when i(Vmn)=10u rise=1
+let sw_dn = $sw_dn_v

@@ -352,3 +352,48 @@ Window and code sweeps stopping once the holds had followers
    now ties the node to the bus itself while disarmed, as before, and to the
    follower only while fired, which no DC sweep reaches. All 30 window
    samples at tt, code 15, which had lost 9, then completed.
+
+Edge sweep stopped inside the window (step-up, slow_cold, code 15)
+   The edge sweep ran up from the bottom of its grid, so the source loop
+   turned off on the way. One point past the source edge (``vsw`` = -33, the
+   rail 26 mV below Vset) the plain Newton iteration from the previous point
+   found no solution in 400 iterations, although no node moved by more than
+   3 V. There the amplifier's cascode cuts off and leaves the drive's diode
+   node to its 10 nA bleed. The gmin and source stepping that followed began
+   from zero without node damping, the stack nodes of the arming gates
+   (``XAS``, ``XAN``) ran to 1e8 V and the point ended in NaN. The bottom of
+   the grid is also a poor start, because the source path's latch can hold
+   its fired state there. The sweep now starts at the set point, where both
+   latches have exactly one DC state, and runs down to -83 and then up from
+   1 to 83, so that each loop only turns on along its sweep. The step-up run
+   at slow_cold, code 15, then completes with the same source edge as the
+   partial sweep before (-42.808) and reads 49.4 mV of undershoot, but two
+   firings for each step. The burst and step-up runs at tt gave the same
+   figures as before, and the window run at tt the same but for Vup, 10 nV
+   apart.
+
+Detector run stopped at a timer snap (detect, slow_cold, planted fault)
+   With the swapped detector the forced rail sits still after its rising
+   step, and the time step grew to 35 ns. At 11.3 us the sink path's
+   minimum-hold timer ran out, and its snap and the latch flipped within one
+   step. The debug build showed the first large Newton steps in the
+   logic's own cells (``late_b``'s buffer, then ``young``, ``hold`` and
+   ``reset``), which reached 150 V within 20 iterations. The shorter retry
+   started from that iterate, not from the last accepted point, and went
+   NaN. The detect bench now limits the step to 10 ns. The patched run at
+   slow_cold then completes and counts one missed firing, and the unpatched
+   runs at tt and fast_hot give the same counts as before.
+
+Burst stopped at 17.1 us (slow_cold)
+   The sink path fired at 15.7 us, after the second burst had ended, and its
+   minimum-hold timer ran for 1.16 us at slow_cold instead of about 0.7 us.
+   While it ran, ``fire_snk`` kept the source side disarmed and MP's gate
+   clamped, although MN carried under 10 uA from 16.2 us, and the rail fell
+   through the whole window to 0.47 V before the source loop took over at
+   16.9 us. At 17.15 us the source path's fall detector tripped, its
+   latch and kick flipped within a 20 ns step, and the run stopped in the
+   same way as the detector run above (first large steps in the set gate
+   ``XS`` of ``xffp.xl``). With a 10 ns step limit the run completes at
+   87.1 mV, 5.46 uA and 149.3 ns, but the same limit moves the figures at tt
+   from 58.41 to 58.44 mV, 5.63 to 5.62 uA and 180.1 to 179.8 ns, so it was
+   not kept and the rows stay open.
