@@ -396,4 +396,8 @@ Burst stopped at 17.1 us (slow_cold)
    ``XS`` of ``xffp.xl``). With a 10 ns step limit the run completes at
    87.1 mV, 5.46 uA and 149.3 ns, but the same limit moves the figures at tt
    from 58.41 to 58.44 mV, 5.63 to 5.62 uA and 180.1 to 179.8 ns, so it was
-   not kept and the rows stay open.
+   not kept and the rows stay open. With the firing flags taken out of the
+   arming gates (``XAS``, ``XAN``) the run also completes, at 61.7 mV, but
+   with 10.6 uA of overlap and 837 ns of conduction inside the window, so
+   each side still stays disarmed while the other path is fired. A shorter
+   minimum hold at slow_cold is the likely cure.
