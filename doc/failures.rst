@@ -395,7 +395,9 @@ Window and step sweeps that stop at their first point (fast_hot and slow_cold, c
    step. The Sparse solver, four ``optran`` settings with supply ramps of 5
    to 30 us, more gmin steps and a larger ``itl1`` left the failures in
    place. Nodesets could only reach the first point, and four of the five
-   window runs stop later in the sweep. Not mended.
+   window runs stop later in the sweep. The edge sweeps now start at the set
+   point (see the next entry but one), which is solved as well posed as an
+   operating point can be in a sweep, but the sweeps still have no damping.
 
 Drawn core's wiring as coupling capacitors (window, tt)
    With the 1620 coupling capacitors of the drawn core's extraction written
@@ -408,3 +410,52 @@ Drawn core's wiring as coupling capacitors (window, tt)
    capacitor counted in full on both of its nets. The extracted core itself
    (1046 devices, each finger apart, and 3545 capacitors) took 11 minutes for
    one window run at tt and stopped at its first point.
+
+Edge sweep stopped inside the window (step-up, slow_cold, code 15)
+   The edge sweep ran up from the bottom of its grid, so the source loop
+   turned off on the way. One point past the source edge (``vsw`` = -33, the
+   rail 26 mV below Vset) the plain Newton iteration from the previous point
+   found no solution in 400 iterations, although no node moved by more than
+   3 V. There the amplifier's cascode cuts off and leaves the drive's diode
+   node to its 10 nA bleed. The gmin and source stepping that followed began
+   from zero without node damping, the stack nodes of the arming gates
+   (``XAS``, ``XAN``) ran to 1e8 V and the point ended in NaN. The bottom of
+   the grid is also a poor start, because the source path's latch can hold
+   its fired state there. The sweep now starts at the set point, where both
+   latches have exactly one DC state, and runs down to -83 and then up from
+   1 to 83, so that each loop only turns on along its sweep. The step-up run
+   at slow_cold, code 15, then completes with the same source edge as the
+   partial sweep before (-42.808) and reads 49.4 mV of undershoot, but two
+   firings for each step. The burst and step-up runs at tt gave the same
+   figures as before, and the window run at tt the same but for Vup, 10 nV
+   apart.
+
+Detector run stopped at a timer snap (detect, slow_cold, planted fault)
+   With the swapped detector the forced rail sits still after its rising
+   step, and the time step grew to 35 ns. At 11.3 us the sink path's
+   minimum-hold timer ran out, and its snap and the latch flipped within one
+   step. The debug build showed the first large Newton steps in the
+   logic's own cells (``late_b``'s buffer, then ``young``, ``hold`` and
+   ``reset``), which reached 150 V within 20 iterations. The shorter retry
+   started from that iterate, not from the last accepted point, and went
+   NaN. The detect bench now limits the step to 10 ns. The patched run at
+   slow_cold then completes and counts one missed firing, and the unpatched
+   runs at tt and fast_hot give the same counts as before.
+
+Burst stopped at 17.1 us (slow_cold)
+   The sink path fired at 15.7 us, after the second burst had ended, and its
+   minimum-hold timer ran for 1.16 us at slow_cold instead of about 0.7 us.
+   While it ran, ``fire_snk`` kept the source side disarmed and MP's gate
+   clamped, although MN carried under 10 uA from 16.2 us, and the rail fell
+   through the whole window to 0.47 V before the source loop took over at
+   16.9 us. At 17.15 us the source path's fall detector tripped, its
+   latch and kick flipped within a 20 ns step, and the run stopped in the
+   same way as the detector run above (first large steps in the set gate
+   ``XS`` of ``xffp.xl``). With a 10 ns step limit the run completes at
+   87.1 mV, 5.46 uA and 149.3 ns, but the same limit moves the figures at tt
+   from 58.41 to 58.44 mV, 5.63 to 5.62 uA and 180.1 to 179.8 ns, so it was
+   not kept and the rows stay open. With the firing flags taken out of the
+   arming gates (``XAS``, ``XAN``) the run also completes, at 61.7 mV, but
+   with 10.6 uA of overlap and 837 ns of conduction inside the window, so
+   each side still stays disarmed while the other path is fired. A shorter
+   minimum hold at slow_cold is the likely cure.
