@@ -26,7 +26,10 @@ set table = edges
 alter Vsw dc = $&sw_dn
 alter Vextra dc = -10u
 save v(out) i(Vmp) i(Vmn) v(load_a)
-tran 5n 56u 0 50n
+* Limit the step to 10 ns. At slow_cold a latch and kick that flip within
+* one 20 ns step sent Newton into the logic's stack nodes, and the shorter
+* retry started from there and went NaN.
+tran 5n 56u 0 10n
 let mp_a = i(Vmp)
 let mn_a = i(Vmn)
 wrdata burst.txt v(out) mp_a mn_a v(load_a)

@@ -396,8 +396,8 @@ Window and step sweeps that stop at their first point (fast_hot and slow_cold, c
    to 30 us, more gmin steps and a larger ``itl1`` left the failures in
    place. Nodesets could only reach the first point, and four of the five
    window runs stop later in the sweep. The edge sweeps now start at the set
-   point (see the next entry but one), which is solved as well posed as an
-   operating point can be in a sweep, but the sweeps still have no damping.
+   point (two entries below), where the first point has a single solution,
+   but a sweep still has no damping.
 
 Drawn core's wiring as coupling capacitors (window, tt)
    With the 1620 coupling capacitors of the drawn core's extraction written
