@@ -471,3 +471,49 @@ as estimates come from those cut-down runs, with the bias unit assumed.
      - None needed while ``release`` follows the bias by several
        microseconds.
      - Start-up bench.
+
+Findings from the drawn core's extraction
+-----------------------------------------
+
+Findings D1 to D3 come from the extraction of the drawn core
+(``signoff extract signoff/core.toml``) and from burst runs at tt with its
+wiring written onto the schematic's nets (``make wiring``), not from a
+reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and result so far
+   * - D1
+     - The estimated wire loads were far below the drawn ones: 30 fF
+       against 154 fF on gp, 50 fF against 644 fF on vbp, 60 fF against
+       267 fF on fb_dn, and none at all on the feed-forward blocks' nets.
+     - serious
+     - The sign-off now carries every net's drawn wiring as one grounded
+       capacitor (9.4 pF over 186 nets).
+     - Every bench of ``signoff/ldo.toml``.
+   * - D2
+     - With that wiring the readout-burst profile fails: 463 mV at tt and
+       864 mV at fast_hot, against 57.1 mV without it. The wiring of the
+       feed-forward blocks alone gives 450 mV, that of the gate drives alone
+       342 mV, and that of the buses alone 65.0 mV.
+     - critical
+     - Not mended. The feed-forward sequence (kick, minimum hold, arming)
+       must be made to hold with the drawn capacitance.
+     - Burst bench at tt and fast_hot (function and function_tt rows),
+       listed in the pending list.
+   * - D3
+     - fb_dn runs beside vref_f (67 fF) and beside the source detector's
+       recent level (46 fF), so a bus edge moves the reference and the
+       detector's own threshold with it. A grounded capacitor does not
+       model this.
+     - serious
+     - Not mended. Shield fb_dn and fb_up from vref_f and from the recent
+       levels in the drawn core.
+     - Extraction of the drawn core. No bench covers the coupling while the
+       sign-off simulates the schematic.

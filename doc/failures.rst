@@ -452,10 +452,25 @@ Burst stopped at 17.1 us (slow_cold)
    latch and kick flipped within a 20 ns step, and the run stopped in the
    same way as the detector run above (first large steps in the set gate
    ``XS`` of ``xffp.xl``). With a 10 ns step limit the run completes at
-   87.1 mV, 5.46 uA and 149.3 ns, but the same limit moves the figures at tt
-   from 58.41 to 58.44 mV, 5.63 to 5.62 uA and 180.1 to 179.8 ns, so it was
-   not kept and the rows stay open. With the firing flags taken out of the
+   87.1 mV, 5.46 uA and 149.3 ns, and moves the figures at tt only from
+   58.41 to 58.44 mV, 5.63 to 5.62 uA and 180.1 to 179.8 ns, so the burst
+   bench now limits its step to 10 ns. With the firing flags taken out of the
    arming gates (``XAS``, ``XAN``) the run also completes, at 61.7 mV, but
    with 10.6 uA of overlap and 837 ns of conduction inside the window, so
    each side still stays disarmed while the other path is fired. A shorter
    minimum hold at slow_cold is the likely cure.
+
+Burst profile with the drawn core's wiring (burst, tt)
+   With the drawn core's wiring on the schematic's nets, one grounded
+   capacitor a net (9.4 pF over 186 nets, against 160 fF of estimated loads
+   before), the rail rose to 0.99 V after the first load release and fell
+   to 0.25 V at the next step, an excursion of 463 mV at tt and 864 mV at
+   fast_hot, against 57.1 mV with the same netlists and no wiring. Taken in
+   groups, the wiring of the buses and the reference alone (fb_dn, fb_up,
+   vref, vref_f, 0.9 pF) gave 65.0 mV, that of the feed-forward blocks alone
+   450 mV and that of the gate drives alone (gp, gn, the buffers' outputs
+   and the drives' inner nets) 342 mV. So the feed-forward sequence fails on
+   either group's capacitance, which the estimated loads had left out. Not
+   mended. The drawn wiring also shows 67 fF between fb_dn and vref_f and
+   46 fF between fb_dn and the source detector's recent level, which a
+   grounded capacitor cannot model and which would move both with the bus.
