@@ -494,8 +494,8 @@ reviewer.
        against 154 fF on gp, 50 fF against 644 fF on vbp, 60 fF against
        267 fF on fb_dn, and none at all on the feed-forward blocks' nets.
      - serious
-     - The sign-off now carries every net's drawn wiring as one grounded
-       capacitor (9.4 pF over 186 nets).
+     - The sign-off now carries each schematic net's drawn wiring as one
+       grounded capacitor (9.4 pF over 186 nets).
      - Every bench of ``signoff/ldo.toml``.
    * - D2
      - With that wiring the readout-burst profile fails: 463 mV at tt and
