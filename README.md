@@ -30,26 +30,26 @@ snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-r
 
 ## Results
 
-All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl` with estimated wire loads) and come from one whole sign-off run of the netlists as committed, `signoff run signoff/ldo.toml`, which ran in 21 minutes on 8 shared cores. It ended SIGNOFF FAIL only because the fault check of the planted swapped detector could not run at slow_cold, which is now listed. The core is drawn (see Layout below), but these benches still simulate its schematic, and the real-number model is not built, so no figure here comes from a layout or the model. Every window figure is the mean plus or minus three sigma of the 30 mismatch samples that completed. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
+All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl`), with the drawn core's wiring on the schematic's nets as one grounded capacitor a net (see Layout below), and come from one whole sign-off run of the netlists as committed, `make signoff`, in which `signoff/ldo.toml` ran in 20 minutes on 8 shared cores and ended SIGNOFF OPEN. No figure here comes from the extracted core or the model, which is not built. Every window figure is the mean plus or minus three sigma of the mismatch samples that completed. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench, codes |
 |---|---|---|---|---|---|---|
-| Quiescent current | at most 12 uA (stretch 8) | 8.11 uA (7.48 at code 15) | not required | not required | yes (stretch no) | `iq`, codes 0 and 15 |
-| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 37.0, 39.3 mV | 54.1 mV, code 15 no figure | 38.7, 41.3 mV | no, one run gives no figure | `step_up`, codes 0 and 15 |
-| Overshoot above Vup, 5 to 0 mA | at most 100 mV | 53.1, 39.6 mV | 51.6, 36.9 mV | 53.1, 43.1 mV | yes | `step_down`, codes 0 and 15 |
-| Phase margin, 0.1 to 2 mA | at least 50 degrees | 69.1 degrees or more wherever a point gives a figure | | | no, 4 of 24 points give no figure | `loop`, codes 0 and 15 |
-| Vdown error | within 20 mV | -14.7 to 8.0 mV | -17.0 to 5.7 mV | -11.4 to 11.6 mV | no, 5 of 180 runs give no value | `window`, codes 0 and 15 |
-| Vup error | within 20 mV | -9.5 to 9.1 mV | -6.0 to 11.4 mV | -13.3 to 5.4 mV | no, as above | `window`, codes 0 and 15 |
-| Code steps | 15 to 25 mV | 19.88 to 20.03 mV | not required | not required | yes | `codes`, all 16 codes |
-| Burst excursion outside the window | at most 100 mV | 58.4 mV | stopped at 17.1 us | 87.3 mV | tt only | `burst`, code 8 |
-| Overlap of the two devices | at most 10 uA | 5.6 uA | stopped | 14.0 uA | no | `burst`, code 8 |
-| Start-up to bias within 10 percent | at most 50 us | 16.1 us | 10.9 us | 4.1 us | yes | `startup`, code 8 |
+| Quiescent current | at most 12 uA (stretch 8) | 8.09 uA (7.48 at code 15) | not required | not required | yes (stretch no) | `iq`, codes 0 and 15 |
+| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 54.5 to 58.9 mV over the three corners and both codes | | | yes | `step_up`, codes 0 and 15 |
+| Overshoot above Vup, 5 to 0 mA | at most 100 mV | 59.1 to 80.8 mV over the three corners and both codes | | | yes | `step_down`, codes 0 and 15 |
+| Phase margin, 0.1 to 2 mA | at least 50 degrees | 56.8 degrees or more | 66.5 degrees or more | 43.0 degrees (source loop, code 0, 0.1 mA), 60.9 or more elsewhere | no | `loop`, codes 0 and 15 |
+| Vdown error | within 20 mV | -12.1 to 8.7 mV | -15.6 to 6.1 mV | -10.0 to 12.8 mV | no, 10 of 180 runs give no value | `window`, codes 0 and 15 |
+| Vup error | within 20 mV | -9.8 to 10.3 mV | -6.3 to 12.7 mV | -12.2 to 5.1 mV | no, as above | `window`, codes 0 and 15 |
+| Code steps | 15 to 25 mV | 19.92 to 20.03 mV | not required | not required | yes | `codes`, all 16 codes |
+| Burst excursion outside the window | at most 100 mV | 462.9 mV | stopped at its first sweep point | 863.5 mV | no | `burst`, code 8 |
+| Overlap of the two devices | at most 10 uA | 4.05 uA | stopped | 3.21 uA | no, one run gives no value | `burst`, code 8 |
+| Start-up to bias within 10 percent | at most 50 us | 9.0 to 23.8 us over the three corners | | | yes | `startup`, code 8 |
 
-Of the project's own rows, the reverse current into a ramping supply (at most 2.1 uA), the sink current with `vref` at 0.20 V, one firing per falling load edge, and both rows of the detector-direction bench (`detect`) are met at every corner. The others are listed in `signoff/pending` with their figures.
+Of the project's own rows, the rebound after each step, the reverse current into a ramping supply (at most 0.60 uA), the sink current with `vref` at 0.20 V, one firing per load edge for the 0 to 5 mA, 0 to 1 mA and 5 to 0 mA steps, and both rows of the detector-direction bench (`detect`) are met at every corner, and the planted swapped detector is caught. The hold ripple rows (10.5 to 33.2 mV against 5 mV) and the burst rows are not. The drawn core's wiring is what breaks the burst profile: without it the same netlists gave 57.1 mV at tt (see the design failures).
 
 ![Rail and device currents over the burst profile, tt, code 8](doc/burst_tt.png)
 
-The plot above is the `burst` bench at tt, code 8, from the run of the table (drawn by `tools/plot_burst.py`). Each load edge fires its path once: the kick takes the device to about 12 mA for 40 ns, and the buffer then follows the rail's error down as the buck catches up. When the load falls, the rail crosses the whole window before the sink path fires and rises up to 58 mV above Vup. The design failures and the design review under `doc/` describe the open items.
+The plot above is the `burst` bench at tt, code 8, from the run of the table (drawn by `tools/plot_burst.py`), with the drawn wiring. The source path fires at the first three load steps, but the sink device carries almost nothing after the load releases at 8, 15 and 20 us. The rail climbs to 0.77 V and then to 1.05 V before the sink loop pulls it back, and at 35 us the source path shows no kick and the rail falls to 0.21 V. Without the wiring, each load edge fired its path once and the rail stayed within 58 mV of the window. The design failures and the design review under `doc/` describe the open items.
 
 ## Layout
 
