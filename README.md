@@ -30,7 +30,7 @@ snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-r
 
 ## Results
 
-All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl`), with the drawn core's wiring on the schematic's nets as one grounded capacitor a net (see Layout below), and come from one whole sign-off run of the netlists as committed, `make signoff`, in which `signoff/ldo.toml` ran in 20 minutes on 8 shared cores and ended SIGNOFF OPEN. No figure here comes from the extracted core or the model, which is not built. Every window figure is the mean plus or minus three sigma of the mismatch samples that completed. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
+All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl`), with the drawn core's wiring on the schematic's nets as one grounded capacitor a net (see Layout below), and come from one whole sign-off run of the netlists as committed, `make signoff`, in which `signoff/ldo.toml` ran in 20 minutes on 8 shared cores (18 minutes in the clean-clone CI run, with the same figures) and ended SIGNOFF OPEN. No figure here comes from the extracted core or the model, which is not built. Every window figure is the mean plus or minus three sigma of the mismatch samples that completed. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench, codes |
 |---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Run the main job, the readout-burst profile at tt and code 8, with a plot of the
 make demo
 ```
 
-Run the tests (regenerate the netlists and the layout, the unit tests, the sign-off of every configuration in `signoff/`, the rule script on the drawn core, then the open items). On a clean clone with eight cores `.ci/run` took 17 minutes, of which `signoff/ldo.toml` took 15 and `signoff/core.toml` 1.5. `make unit` alone takes about 10 s:
+Run the tests (regenerate the netlists and the layout, the unit tests, the sign-off of every configuration in `signoff/`, the rule script on the drawn core, then the open items). On a clean clone with eight cores `.ci/run` took 20 minutes, of which `signoff/ldo.toml` took 18 (SIGNOFF OPEN) and `signoff/core.toml` 1.3 (SIGNOFF PASS). `make unit` alone takes about 10 s:
 
 ```
 make check
