@@ -8,29 +8,15 @@
 * slow_cold, code 15, Newton found no solution one point past the edge, where
 * its amplifier leaves the diode node to the bleed.
 dc Vsw 0 -83 -1
-let rail_v = v(out)
-let vset_v = v(force) - v(offset)
-let vdd_v = v(vdd)
-let mp_a = i(Vmp)
-let mn_a = i(Vmn)
-let below_v = v(xdut.xcore.xffp.below)
-let above_v = v(xdut.xcore.xffn.above)
-wrdata {$table}.txt rail_v vset_v vdd_v mp_a mn_a below_v above_v
+.include edges_table.inc
 meas dc sw_dn find v(sw) when i(Vmp)=10u rise=1
 set sw_dn_v = $&sw_dn
 
 * sink half, appended to the same table
 dc Vsw 1 83 1
-let rail_v = v(out)
-let vset_v = v(force) - v(offset)
-let vdd_v = v(vdd)
-let mp_a = i(Vmp)
-let mn_a = i(Vmn)
-let below_v = v(xdut.xcore.xffp.below)
-let above_v = v(xdut.xcore.xffn.above)
 set appendwrite
 unset wr_vecnames
-wrdata {$table}.txt rail_v vset_v vdd_v mp_a mn_a below_v above_v
+.include edges_table.inc
 unset appendwrite
 set wr_vecnames
 meas dc sw_up find v(sw) when i(Vmn)=10u rise=1
