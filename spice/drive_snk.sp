@@ -6,7 +6,7 @@
 * The diode on gn is a stack of three minimum-length devices, so its
 * short-channel behaviour follows MN's while gn stays near MN's own
 * capacitance.
-.subckt drive_snk vdd vss in drive gn vbp vbn fire active
+.subckt drive_snk vdd vss in drive gn vbp vbn fire off active
 
 * linear path, diode and 1:1 mirror into the fold, stacks for low leakage
 XMD1 in in d1 vss sg13_lv_nmos w=1u l=0.13u
@@ -14,6 +14,11 @@ XMD2 d1 in vss vss sg13_lv_nmos w=1u l=0.13u
 XMO1 fold in o1 vss sg13_lv_nmos w=1u l=0.13u
 XMO2 o1 in vss vss sg13_lv_nmos w=1u l=0.13u
 XMBI in vbn vss vss sg13_lv_nmos w=0.3u l=30u
+
+* switch the diode and the fold off with the path's switch-off pulse
+XMOFF in off vss vss sg13_lv_nmos w=1u l=0.13u
+XIOFF off_b off vdd vss sg13g2_inv_1
+XMFOFF fold off_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * feed-forward path, diode and 4:3 mirror into the fold
 XMDF drive drive vss vss sg13_lv_nmos w=4u l=0.5u ng=2
@@ -45,10 +50,10 @@ XML2 l1 vbn vss vss sg13_lv_nmos w=2.4u l=2u
 * bleed, about 18 nA
 XMB gn vbn vss vss sg13_lv_nmos w=0.5u l=40u
 
-* activity flag, a replica stack against a 60 nA pull-up
-XMR1 sense gn r1 vss sg13_lv_nmos w=0.15u l=0.13u
-XMR2 r1 gn r2 vss sg13_lv_nmos w=0.15u l=0.13u
-XMR3 r2 gn vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMS sense vbp vdd vdd sg13_lv_pmos w=0.5u l=4u
+* Activity flag, set when MN carries more than about 20 uA: a 1:20 replica
+* against 1 uA, so the flag falls within tens of ns of MN. The pull-up draws
+* nothing while MN is off.
+XMR sense gn vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMS sense vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 XIV active sense vdd vss sg13g2_inv_1
 .ends drive_snk

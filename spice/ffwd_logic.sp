@@ -1,16 +1,26 @@
-* Feed-forward latch and one-shot
+* Feed-forward latch and one-shots
 
-.subckt ffwd_logic vdd vss det win arm low_sense fire fire_b kick_b
+.subckt ffwd_logic vdd vss vbp vbn det win arm low fire fire_b kick_b off
 
-* set while armed, moving and outside the window
-XS set det win arm vdd vss sg13g2_and3_1
+* Fire on the bus's level alone for about 60 ns after arming, so that a path
+* armed with its bus already past the window comparator's trip fires at once.
+* Its detector cannot, because the recent level was held at the bus while
+* disarmed. After that a firing needs the detector too.
+XAI arm_b arm vdd vss sg13g2_inv_1
+XMAU armed vbp vdd vdd sg13_lv_pmos w=1u l=2u
+XMAD armed arm_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XCAR armed vss cap_cmim w=5u l=5u
+XAB armed_b armed vdd vss sg13g2_inv_1
+XAY young_arm armed_b arm_b vdd vss sg13g2_nor2_1
+XDY cause_b det young_arm vdd vss sg13g2_nor2_1
+XDI cause cause_b vdd vss sg13g2_inv_1
+XS set cause win arm vdd vss sg13g2_and3_1
 
-* Reset once the buffer's replica current is low, but never within about
-* 0.7 us of firing or while set is high. The kick can lift the rail back past
-* the buffer's threshold, and a reset then would let the rail fall and fire
-* the path again. The window comparator does not reset the path: it trips
-* about 11 mV beyond the edge, where the buffer still carries milliamps.
-XBL low low_sense vdd vss sg13g2_buf_1
+* Reset when the replica reads the buffer's current as low, but never within
+* about 0.7 us of firing or while set is high. The kick can lift the rail back
+* past the buffer's threshold, and a reset then would let the rail fall and
+* fire the path again. The window comparator's inside state, a few mV inside
+* vref at the bus, resets at once, and so does disarming.
 XRY fire_b late vss rhigh w=0.5u l=340u
 XCY late vss cap_cmim w=26u l=26u
 XLB late_b late vdd vss sg13g2_buf_1
@@ -18,7 +28,8 @@ XYB young_b fire late_b vdd vss sg13g2_nand2_1
 XYI young young_b vdd vss sg13g2_inv_1
 XH hold young set vdd vss sg13g2_nor2_1
 XRL low_b low hold vdd vss sg13g2_nand2_1
-XR reset low_b arm vdd vss sg13g2_nand2_1
+XRA keep low_b arm win vdd vss sg13g2_and3_1
+XR reset keep vdd vss sg13g2_inv_1
 
 * Snap the timer to vss once it has run out, while fired. Its slow ramp
 * otherwise holds the buffer's gates near mid-rail, and at that crossing a
@@ -36,4 +47,14 @@ XRD fire_b delay vss rhigh w=0.5u l=68u
 XCD delay vss cap_cmim w=14u l=14u
 XDB delay_b delay vdd vss sg13g2_buf_1
 XK kick_b fire delay_b vdd vss sg13g2_nand2_1
+
+* Switch the side's own loop off for about 50 ns once the window comparator
+* returns inside, so that its device stops within tens of ns instead of
+* leaving its slow gate nodes to the bleeds while the other side waits.
+XWI win_b win vdd vss sg13g2_inv_1
+XMWU outside win_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMWD outside vbn vss vss sg13_lv_nmos w=1.2u l=2u
+XCWO outside vss cap_cmim w=4u l=4u
+XWB outside_b outside vdd vss sg13g2_inv_1
+XOF off win outside_b vdd vss sg13g2_nor2_1
 .ends ffwd_logic
