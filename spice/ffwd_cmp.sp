@@ -14,8 +14,10 @@ XMT tail vbp vdd vdd sg13_lv_pmos w=2u l=2u
 XM1 d1 g1 tail vdd sg13_lv_pmos w={2e-6*n1} l=1u ng={n1}
 XM2 raw g2 tail vdd sg13_lv_pmos w={2e-6*n2} l=1u ng={n2}
 
-* hysteresis finger, switched in by the gain stage
-XMHS hyst mid tail vdd sg13_lv_pmos w=0.5u l=0.13u
+* Switch the hysteresis finger from a gate after the output. Switched from
+* the gain stage directly, the loop had no DC path that gmin stepping could
+* follow, and the first point of every edge sweep failed.
+XMHS hyst switch tail vdd sg13_lv_pmos w=0.5u l=0.13u
 XMH raw g2 hyst vdd sg13_lv_pmos w={2e-6*nh} l=1u
 
 * mirror load, 6 um2 each, small enough to keep its pole near 10 MHz
@@ -29,4 +31,5 @@ XM6 mid vbp vdd vdd sg13_lv_pmos w=1u l=2u
 
 * restore logic level
 XI1 out mid vdd vss sg13g2_inv_1
+XI2 switch out vdd vss sg13g2_inv_1
 .ends ffwd_cmp
