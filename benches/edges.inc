@@ -12,8 +12,10 @@ dc Vsw 0 -83 -1
 meas dc sw_dn find v(sw) when i(Vmp)=10u rise=1
 set sw_dn_v = $&sw_dn
 
-* sink half, appended to the same table
-dc Vsw 1 83 1
+* Sink half, appended to the same table. Start it at the set point again,
+* where the source half's operating point converged, because a cold start
+* one point further out failed at random over corners and samples.
+dc Vsw 0 83 1
 set appendwrite
 unset wr_vecnames
 .include edges_table.inc

@@ -1,17 +1,17 @@
 * Feed-forward latch and one-shots
 
-.subckt ffwd_logic vdd vss vbp vbn det win arm low fire fire_b kick_b off
+.subckt ffwd_logic vdd vss vbn det win arm low fire fire_b kick_b off
 
-* Fire on the bus's level alone for about 60 ns after arming, so that a path
+* Fire on the bus's level alone for about 0.1 us after arming, so that a path
 * armed with its bus already past the window comparator's trip fires at once.
 * Its detector cannot, because the recent level was held at the bus while
 * disarmed. After that a firing needs the detector too.
 XAI arm_b arm vdd vss sg13g2_inv_1
-XMAU armed vbp vdd vdd sg13_lv_pmos w=1u l=2u
-XMAD armed arm_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-XCAR armed vss cap_cmim w=5u l=5u
-XAB armed_b armed vdd vss sg13g2_inv_1
-XAY young_arm armed_b arm_b vdd vss sg13g2_nor2_1
+XMAU wait arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMAD wait vbn vss vss sg13_lv_nmos w=1.2u l=2u
+XCAR wait vss cap_cmim w=5u l=5u
+XAB wait_b wait vdd vss sg13g2_inv_1
+XAY young_arm arm_b wait_b vdd vss sg13g2_nor2_1
 XDY cause_b det young_arm vdd vss sg13g2_nor2_1
 XDI cause cause_b vdd vss sg13g2_inv_1
 XS set cause win arm vdd vss sg13g2_and3_1
@@ -48,7 +48,7 @@ XCD delay vss cap_cmim w=14u l=14u
 XDB delay_b delay vdd vss sg13g2_buf_1
 XK kick_b fire delay_b vdd vss sg13g2_nand2_1
 
-* Switch the side's own loop off for about 50 ns once the window comparator
+* Switch the side's own loop off for about 80 ns once the window comparator
 * returns inside, so that its device stops within tens of ns instead of
 * leaving its slow gate nodes to the bleeds while the other side waits.
 XWI win_b win vdd vss sg13g2_inv_1

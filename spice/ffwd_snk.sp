@@ -16,7 +16,7 @@ XCA vdd vss fb slow vbp rise ffwd_cmp n1=4 n2=3 nh=0.4
 XCB vdd vss fb vref vbp above ffwd_cmp n1=4 n2=3 nh=1.5
 
 * latch, kick, release and switch-off
-XL vdd vss vbp vbn rise above arm low fire fire_b kick_b off ffwd_logic
+XL vdd vss vbn rise above arm low fire fire_b kick_b off ffwd_logic
 
 * buffer into the drive's feed-forward diode
 XB vdd vss fb vref vbp fire_b drive ffwd_buf

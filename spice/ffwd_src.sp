@@ -16,7 +16,7 @@ XCA vdd vss slow fb vbp fall ffwd_cmp n1=4 n2=3 nh=0.4
 XCB vdd vss vref fb vbp below ffwd_cmp n1=4 n2=3 nh=1.5
 
 * latch, kick, release and switch-off
-XL vdd vss vbp vbn fall below arm low fire fire_b kick_b off ffwd_logic
+XL vdd vss vbn fall below arm low fire fire_b kick_b off ffwd_logic
 
 * buffer into the drive's feed-forward diode
 XB vdd vss vref fb vbp fire_b drive ffwd_buf
