@@ -2,7 +2,7 @@
 
 * The output is high while g2 sits below g1 by more than the offset that the
 * finger ratio n1:n2 sets (about 10 mV for 4:3 in weak inversion at 27 C).
-* While the output is high a switched finger of width nh joins the g2 side,
+* While the output is high a finger of width nh joins the g2 side,
 * so the output falls only once g2 is back within the offset of n1:(n2+nh).
 * That hysteresis keeps the gain stage from resting between the rails.
 .subckt ffwd_cmp vdd vss g1 g2 vbp out n1=4 n2=3 nh=1
@@ -14,11 +14,12 @@ XMT tail vbp vdd vdd sg13_lv_pmos w=2u l=2u
 XM1 d1 g1 tail vdd sg13_lv_pmos w={2e-6*n1} l=1u ng={n1}
 XM2 raw g2 tail vdd sg13_lv_pmos w={2e-6*n2} l=1u ng={n2}
 
-* Switch the hysteresis finger from a gate after the output. Switched from
-* the gain stage directly, the loop had no DC path that gmin stepping could
-* follow, and the first point of every edge sweep failed.
-XMHS hyst switch tail vdd sg13_lv_pmos w=0.5u l=0.13u
-XMH raw g2 hyst vdd sg13_lv_pmos w={2e-6*nh} l=1u
+* Steer the hysteresis finger's current into raw or to vss from gates after
+* the output. A finger switched at its source left that node floating, and
+* with it the first operating point of the edge sweeps failed at random.
+XMH hyst g2 tail vdd sg13_lv_pmos w={2e-6*nh} l=1u
+XMHS raw switch hyst vdd sg13_lv_pmos w=0.5u l=0.13u
+XMHD vss out hyst vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * mirror load, 6 um2 each, small enough to keep its pole near 10 MHz
 XM3 d1 d1 vss vss sg13_lv_nmos w=2u l=3u
