@@ -130,13 +130,11 @@ STDCELL_PINS = {
     "sg13g2_buf_1": {"A": (0.48, 2.095, "up"), "X": (1.45, 2.5, "up")},
     "sg13g2_and3_1": {"A": (1.405, 0.78, "down"), "B": (1.3, 1.69, "up"),
                       "C": (1.91, 1.69, "up"), "X": (2.75, 1.2, "up")},
-    "sg13g2_nor3_1": {"A": (0.48, 1.685, "up"), "B": (1.44, 1.685, "up"),
-                      "C": (1.92, 1.685, "down"), "Y": (1.0, 2.52, "up")},
     "sg13g2_nand2_1": {"A": (1.435, 1.685, "up"), "B": (0.475, 1.685, "up"), "Y": (0.96, 2.6, "up")},
     "sg13g2_nor2_1": {"A": (0.515, 1.685, "up"), "B": (1.41, 1.685, "down"), "Y": (1.41, 2.75, "up")},
 }
 STDCELL_WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_buf_1": 1.92, "sg13g2_and3_1": 3.36,
-                 "sg13g2_nor3_1": 2.4, "sg13g2_nand2_1": 1.92, "sg13g2_nor2_1": 1.92}
+                 "sg13g2_nand2_1": 1.92, "sg13g2_nor2_1": 1.92}
 STDCELL_HEIGHT = 3.78
 
 
@@ -735,7 +733,7 @@ def output_stage():
     mn = ("n", "out", "gn", "vssp", "vss", 80, 0.13, 40)
     # name: kind, drain, gate, source, w, l
     small = {
-        "MCP": ("p", "gp", "arm_src", "mp_well", 2, 0.13),
+        "MCP": ("p", "gp", "clamp_p", "mp_well", 2, 0.13),
         "MCN": ("n", "gn", "clamp_n", "vss", 2, 0.13),
         "MG": ("p", "gp", "vddp", "out", 2, 0.13),
         "WV": ("p", "mp_well", "out", "vdd", 8, 0.13),
@@ -744,12 +742,16 @@ def output_stage():
     well_cap = Mos("p", "mp_well", "vss", "mp_well", 10, 8, ng=2)
     cells = {
         "XIR": ("sg13g2_inv_1", {"A": "release", "Y": "release_b"}),
-        "XAS": ("sg13g2_nor3_1", {"A": "release_b", "B": "snk_active", "C": "fire_snk", "Y": "arm_src"}),
-        "XAN": ("sg13g2_nor3_1", {"A": "release_b", "B": "src_active", "C": "fire_src", "Y": "arm_snk"}),
-        "XIN": ("sg13g2_inv_1", {"A": "arm_snk", "Y": "clamp_n"}),
+        "XAS": ("sg13g2_nor2_1", {"A": "release_b", "B": "snk_active", "Y": "arm_src"}),
+        "XIPS": ("sg13g2_inv_1", {"A": "arm_src", "Y": "arm_src_b"}),
+        "XGP": ("sg13g2_nor2_1", {"A": "arm_src_b", "B": "off_src", "Y": "clamp_p"}),
+        "XAN": ("sg13g2_nor2_1", {"A": "release_b", "B": "src_active", "Y": "arm_snk"}),
+        "XINS": ("sg13g2_inv_1", {"A": "arm_snk", "Y": "arm_snk_b"}),
+        "XGN": ("sg13g2_nor2_1", {"A": "arm_snk_b", "B": "off_snk", "Y": "keep_n"}),
+        "XIN": ("sg13g2_inv_1", {"A": "keep_n", "Y": "clamp_n"}),
     }
     ports = ["vdd", "vddp", "vss", "vssp", "out", "gp", "gn", "release", "src_active", "snk_active",
-             "fire_src", "fire_snk", "arm_src", "arm_snk"]
+             "off_src", "off_snk", "arm_src", "arm_snk"]
 
     def mos(name):
         kind, drain, gate, source, w, l = small[name]
@@ -767,7 +769,7 @@ def output_stage():
         ("p", "mp_well", [(power_p, 0.0)] + pack([mos("WV"), mos("WO"), mos("MG"), mos("MCP"),
                                                    Tap("n", "mp_well"), well_cap], start=46.0)),
         ("n", "vss", [(power_n, 0.0), (mos("MCN"), 26.0), (Tap("p", "vss"), 29.0)]),
-        ("std", "vss", [(std("XIR"), 0.0), (std("XAS"), 3.5), (std("XAN"), 8.0), (std("XIN"), 12.5)]),
+        ("std", "vss", pack([std(name) for name in cells], start=1.0)),
     ]
     block = Block("output_stage", rows, ports)
 
@@ -928,27 +930,30 @@ def drive_src():
         "MO1": ("n", "gp", "in", "o1", 8, 0.13, 8),
         "MO2": ("n", "o1", "in", "vss", 8, 0.13, 8),
         "MBI": ("n", "in", "vbn", "vss", 0.3, 30, 1),
+        "MOFF": ("n", "in", "off", "vss", 1, 0.13, 1),
         "MDF": ("n", "drive", "drive", "vss", 4, 0.5, 2),
         "MOF": ("n", "gp", "drive", "f1", 16, 0.5, 8),
         "MSW": ("n", "f1", "fire", "vss", 4, 0.13, 2),
         "MP": ("p", "gp", "gp", "vdd", 0.8, 0.13, 1),
         "MB": ("p", "gp", "vbp", "vdd", 1, 5, 1),
-        "MR": ("p", "sense", "gp", "vdd", 0.8, 0.13, 1),
-        "MS": ("n", "sense", "vbn", "vss", 0.5, 4, 1),
+        "MR": ("p", "sense", "gp", "vdd", 12, 0.13, 4),
+        "MS": ("n", "sense", "vbn", "vss", 4.8, 2, 2),
     }
     cells = {"XBF": ("sg13g2_buf_1", {"A": "sense", "X": "active"})}
-    ports = ["vdd", "vss", "in", "drive", "gp", "vbp", "vbn", "fire", "active"]
+    ports = ["vdd", "vss", "in", "drive", "gp", "vbp", "vbn", "fire", "off", "active"]
     upper = {"D": table["MD1"], "O": table["MO1"]}
     lower = {"D": table["MD2"], "O": table["MO2"]}
     boost = {"D": table["MDF"], "O": table["MOF"]}
     rows = [
-        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MP", "MR", "MB"]))),
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MP", "MB"]))),
         ("n", "vss", pack([Tap("p", "vss"), Group("dOOOODOOOOd", upper, "vss"), Tap("p", "vss"),
                            Group("dOOOODOOOOd", lower, "vss"), Tap("p", "vss")])),
         ("n", "vss", pack([Tap("p", "vss"), Group("dOODOOOODOOd", boost, "vss"), Tap("p", "vss")]
-                          + devices_of(table, ["MSW", "MS"]) + [Tap("p", "vss")] + devices_of(table, ["MBI"])
+                          + devices_of(table, ["MSW", "MOFF"]) + [Tap("p", "vss")] + devices_of(table, ["MBI"])
                           + [Tap("p", "vss")])),
-        ("std", "vss", pack(std_of(cells), start=2.0)),
+        # flag replica over its sink and buffer, so that sense stays local
+        ("p", "vdd", pack(devices_of(table, ["MR"]), start=2.0, tie=("n", "vdd"))),
+        ("n", "vss", pack(devices_of(table, ["MS"]) + std_of(cells), start=2.0, tie=("p", "vss"))),
     ]
     return Block("drive_src", rows, ports)
 
@@ -960,6 +965,8 @@ def drive_snk():
         "MO1": ("n", "fold", "in", "o1", 1, 0.13, 1),
         "MO2": ("n", "o1", "in", "vss", 1, 0.13, 1),
         "MBI": ("n", "in", "vbn", "vss", 0.3, 30, 1),
+        "MOFF": ("n", "in", "off", "vss", 1, 0.13, 1),
+        "MFOFF": ("p", "fold", "off_b", "vdd", 1, 0.13, 1),
         "MDF": ("n", "drive", "drive", "vss", 4, 0.5, 2),
         "MOF": ("n", "fold", "drive", "f1", 3, 0.5, 2),
         "MSW": ("n", "f1", "fire", "vss", 2, 0.13, 1),
@@ -973,56 +980,73 @@ def drive_snk():
         "ML1": ("n", "lim", "vbn", "l1", 2.4, 2, 1),
         "ML2": ("n", "l1", "vbn", "vss", 2.4, 2, 1),
         "MB": ("n", "gn", "vbn", "vss", 0.5, 40, 1),
-        "MR1": ("n", "sense", "gn", "r1", 0.15, 0.13, 1),
-        "MR2": ("n", "r1", "gn", "r2", 0.15, 0.13, 1),
-        "MR3": ("n", "r2", "gn", "vss", 0.15, 0.13, 1),
-        "MS": ("p", "sense", "vbp", "vdd", 0.5, 4, 1),
+        "MR": ("n", "sense", "gn", "vss", 4, 0.13, 2),
+        "MS": ("p", "sense", "vbp", "vdd", 4, 2, 2),
     }
-    cells = {"XIV": ("sg13g2_inv_1", {"A": "sense", "Y": "active"})}
-    ports = ["vdd", "vss", "in", "drive", "gn", "vbp", "vbn", "fire", "active"]
+    cells = {
+        "XIV": ("sg13g2_inv_1", {"A": "sense", "Y": "active"}),
+        "XIOFF": ("sg13g2_inv_1", {"A": "off", "Y": "off_b"}),
+    }
+    ports = ["vdd", "vss", "in", "drive", "gn", "vbp", "vbn", "fire", "off", "active"]
     upper = {"D": table["MD1"], "O": table["MO1"]}
     lower = {"D": table["MD2"], "O": table["MO2"]}
     boost = {"D": table["MDF"], "O": table["MOF"]}
     fold = {"D": table["MPD"], "O": table["MPO"]}
-    stack = ["MG1", "MR1", "MG2", "MR2", "MG3", "MR3", "MX", "ML1", "ML2"]
+    stack = ["MG1", "MG2", "MG3", "MX", "ML1", "ML2"]
     rows = [
         # MBF's middle is beyond the reach of its own ties, so its well is
         # joined to the fold row's well, whose end tie stands under it.
         ("p", "vdd", pack(devices_of(table, ["MBF"]), tie=("n", "vdd"))),
-        ("p", "vdd", pack([Group("dODOODOd", fold, "vdd")] + devices_of(table, ["MS"]), tie=("n", "vdd"))),
+        ("p", "vdd", pack([Group("dODOODOd", fold, "vdd")] + devices_of(table, ["MFOFF"]), tie=("n", "vdd"))),
         ("n", "vss", pack([Tap("p", "vss"), Group("dDOODd", upper, "vss"), Group("dDOODd", lower, "vss"),
                            Tap("p", "vss"), Group("dDODODODd", boost, "vss"), Tap("p", "vss")])),
-        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, stack + ["MSW"]) + [Tap("p", "vss")])),
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, stack + ["MSW", "MOFF"]) + [Tap("p", "vss")])),
         # the row above's end tie reaches MB's middle
         ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["MB"]) + [Tap("p", "vss")]
                           + devices_of(table, ["MBI"]) + [Tap("p", "vss")])),
-        ("std", "vss", pack(std_of(cells), start=2.0)),
+        # flag pull-up over its replica and inverter, so that sense stays local
+        ("p", "vdd", pack(devices_of(table, ["MS"]), start=2.0, tie=("n", "vdd"))),
+        ("n", "vss", pack(devices_of(table, ["MR"]) + std_of(cells), start=2.0, tie=("p", "vss"))),
     ]
     return Block("drive_snk", rows, ports, wells=[(0, 1)])
 
 
-def ffwd_cmp():
+def ffwd_cmp(name, nh):
     table = {
         "MT": ("p", "tail", "vbp", "vdd", 2, 2, 1),
         "M1": ("p", "d1", "g1", "tail", 8, 1, 4),
         "M2": ("p", "raw", "g2", "tail", 6, 1, 3),
+        "MH": ("p", "hyst", "g2", "tail", snap(2 * nh), 1, 1),
+        "MHS": ("p", "raw", "switch", "hyst", 0.5, 0.13, 1),
+        "MHD": ("p", "vss", "out", "hyst", 0.5, 0.13, 1),
         "M6": ("p", "mid", "vbp", "vdd", 1, 2, 1),
         "M3": ("n", "d1", "d1", "vss", 2, 3, 1),
         "M4": ("n", "raw", "d1", "vss", 2, 3, 1),
         "M5": ("n", "mid", "raw", "vss", 1, 0.5, 1),
     }
-    cells = {"XI1": ("sg13g2_inv_1", {"A": "mid", "Y": "out"})}
+    cells = {
+        "XI1": ("sg13g2_inv_1", {"A": "mid", "Y": "out"}),
+        "XI2": ("sg13g2_inv_1", {"A": "out", "Y": "switch"}),
+    }
     ports = ["vdd", "vss", "g1", "g2", "vbp", "out"]
     pair = {"A": table["M1"], "B": table["M2"]}
     load = {"A": table["M3"], "B": table["M4"]}
     rows = [
         ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MT"]) + [Group("dABABABAd", pair, "vdd")]
-                          + devices_of(table, ["M6"]) + [Tap("n", "vdd")])),
+                          + devices_of(table, ["MH", "MHS", "MHD", "M6"]) + [Tap("n", "vdd")])),
         ("n", "vss", pack([Tap("p", "vss"), Group("dABBAd", load, "vss")] + devices_of(table, ["M5"])
                           + [Tap("p", "vss")], start=2.0)),
         ("std", "vss", pack(std_of(cells), start=2.0)),
     ]
-    return Block("ffwd_cmp", rows, ports)
+    return Block(name, rows, ports)
+
+
+def ffwd_cmp_detect():
+    return ffwd_cmp("ffwd_cmp_detect", 0.4)
+
+
+def ffwd_cmp_window():
+    return ffwd_cmp("ffwd_cmp_window", 1.5)
 
 
 def ffwd_buf():
@@ -1068,36 +1092,52 @@ def ffwd_buf():
 
 def ffwd_logic():
     cells = {
-        "XS": ("sg13g2_and3_1", {"A": "det", "B": "win", "C": "arm", "X": "set"}),
-        "XBL": ("sg13g2_buf_1", {"A": "low_sense", "X": "low"}),
+        "XAI": ("sg13g2_inv_1", {"A": "arm", "Y": "arm_b"}),
+        "XAB": ("sg13g2_inv_1", {"A": "wait", "Y": "wait_b"}),
+        "XAY": ("sg13g2_nor2_1", {"A": "arm_b", "B": "wait_b", "Y": "young_arm"}),
+        "XDY": ("sg13g2_nor2_1", {"A": "det", "B": "young_arm", "Y": "cause_b"}),
+        "XDI": ("sg13g2_inv_1", {"A": "cause_b", "Y": "cause"}),
+        "XS": ("sg13g2_and3_1", {"A": "cause", "B": "win", "C": "arm", "X": "set"}),
+        "XWI": ("sg13g2_inv_1", {"A": "win", "Y": "win_b"}),
         "XLB": ("sg13g2_buf_1", {"A": "late", "X": "late_b"}),
         "XYB": ("sg13g2_nand2_1", {"A": "fire", "B": "late_b", "Y": "young_b"}),
         "XYI": ("sg13g2_inv_1", {"A": "young_b", "Y": "young"}),
         "XH": ("sg13g2_nor2_1", {"A": "young", "B": "set", "Y": "hold"}),
         "XRL": ("sg13g2_nand2_1", {"A": "low", "B": "hold", "Y": "low_b"}),
-        "XR": ("sg13g2_nand2_1", {"A": "low_b", "B": "arm", "Y": "reset"}),
+        "XRA": ("sg13g2_and3_1", {"A": "low_b", "B": "arm", "C": "win", "X": "keep"}),
+        "XR": ("sg13g2_inv_1", {"A": "keep", "Y": "reset"}),
         "XQ": ("sg13g2_nor2_1", {"A": "reset", "B": "fire_n", "Y": "fire"}),
         "XQN": ("sg13g2_nor2_1", {"A": "set", "B": "fire", "Y": "fire_n"}),
         "XFB": ("sg13g2_inv_1", {"A": "fire", "Y": "fire_b"}),
         "XDB": ("sg13g2_buf_1", {"A": "delay", "X": "delay_b"}),
         "XK": ("sg13g2_nand2_1", {"A": "fire", "B": "delay_b", "Y": "kick_b"}),
+        "XWB": ("sg13g2_inv_1", {"A": "outside", "Y": "outside_b"}),
+        "XOF": ("sg13g2_nor2_1", {"A": "win", "B": "outside_b", "Y": "off"}),
     }
-    # timer snap
+    # one-shot pull-ups and sinks, timer snap
     table = {
+        "MAU": ("p", "wait", "arm", "vdd", 0.5, 0.13, 1),
+        "MWU": ("p", "outside", "win_b", "vdd", 0.5, 0.13, 1),
+        "MAD": ("n", "wait", "vbn", "vss", 1.2, 2, 1),
+        "MWD": ("n", "outside", "vbn", "vss", 1.2, 2, 1),
         "MYS": ("n", "late", "young_b", "snap", 0.5, 0.5, 1),
         "MYF": ("n", "snap", "fire", "vss", 0.5, 0.13, 1),
     }
-    ports = ["vdd", "vss", "det", "win", "arm", "low_sense", "fire", "fire_b", "kick_b"]
-    first = ["XS", "XBL", "XLB", "XYB", "XYI", "XH", "XRL"]
-    second = ["XR", "XQ", "XQN", "XFB", "XDB", "XK"]
+    ports = ["vdd", "vss", "vbn", "det", "win", "arm", "low", "fire", "fire_b", "kick_b", "off"]
+    arming = ["XAI", "XAB", "XAY", "XDY", "XDI", "XS", "XWI"]
+    release = ["XLB", "XYB", "XYI", "XH", "XRL", "XRA", "XR"]
+    latch = ["XQ", "XQN", "XFB", "XDB", "XK", "XWB", "XOF"]
     # split the one-shot delay into five segments
     late = [("fire_b" if k == 0 else f"y{k}", "late" if k == 4 else f"y{k + 1}", 68) for k in range(5)]
     rows = [
-        ("std", "vss", pack(std_of(cells, first), gap=1.6, tie=("p", "vss"))),
-        ("std", "vss", pack(std_of(cells, second), gap=1.6, tie=("p", "vss"))),
-        ("n", "vss", pack(devices_of(table), tie=("p", "vss"))),
+        ("p", "vdd", pack(devices_of(table, ["MAU", "MWU"]), tie=("n", "vdd"))),
+        ("n", "vss", pack(devices_of(table, ["MAD", "MWD", "MYS", "MYF"]), tie=("p", "vss"))),
+        ("std", "vss", pack(std_of(cells, arming), gap=1.6, tie=("p", "vss"))),
+        ("std", "vss", pack(std_of(cells, release), gap=1.6, tie=("p", "vss"))),
+        ("std", "vss", pack(std_of(cells, latch), gap=1.6, tie=("p", "vss"))),
         ("res", "vss", pack([Chain(late), Chain([("fire_b", "delay", 68)])], gap=3.0)),
-        ("cap", "vss", pack([Cap("late", "vss", 26), Cap("delay", "vss", 14)], gap=3.0)),
+        ("cap", "vss", pack([Cap("late", "vss", 26), Cap("delay", "vss", 14), Cap("wait", "vss", 5),
+                             Cap("outside", "vss", 4)], gap=3.0)),
     ]
     return Block("ffwd_logic", rows, ports)
 
@@ -1137,13 +1177,17 @@ def ffwd_side(name):
         "MR": ("n", "low_sense", "drive", "vss", 4, 0.5, 2),
         "MRP": ("p", "low_sense", "vbp", "vdd", 0.5, 5, 1),
     }
+    cells = {"XBL": ("sg13g2_buf_1", {"A": "low_sense", "X": "low"})}
     # recent level, 4700 um of rhigh as 100 segments, and its capacitor
     recent = [("fb" if k == 0 else f"s{k}", "slow" if k == segments - 1 else f"s{k + 1}", 47)
               for k in range(segments)]
-    ports = ["vdd", "vss", "fb", "vbp", "drive", "slow", "fire_b", "kick_b", "low_sense"]
+    ports = ["vdd", "vss", "fb", "vbp", "drive", "slow", "fire_b", "kick_b", "low"]
+    # Keep the replica, its load and its buffer together at the left end, so
+    # that low_sense stays one short track and only low runs to the latch.
     rows = [
-        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MK", "MKS", "MRP"]) + [Tap("n", "vdd")])),
-        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["MZ", "MR"]) + [Tap("p", "vss")])),
+        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MRP", "MKS", "MK"]) + [Tap("n", "vdd")])),
+        ("n", "vss", pack([Tap("p", "vss")] + devices_of(table, ["MR"]) + std_of(cells)
+                          + devices_of(table, ["MZ"]) + [Tap("p", "vss")])),
         ("res", "vss", pack([Chain([("vbp", "kick_gate", 68)], well="vdd"), Chain(recent)], gap=3.0)),
         ("cap", "vss", pack([Cap("slow", "vss", 36)])),
     ]
@@ -1159,7 +1203,8 @@ def ffwd_snk():
 
 
 BLOCKS = {"output_stage": output_stage, "bias": bias, "decoupling": decoupling, "ea": ea,
-          "drive_src": drive_src, "drive_snk": drive_snk, "ffwd_cmp": ffwd_cmp, "ffwd_buf": ffwd_buf,
+          "drive_src": drive_src, "drive_snk": drive_snk, "ffwd_cmp_detect": ffwd_cmp_detect,
+          "ffwd_cmp_window": ffwd_cmp_window, "ffwd_buf": ffwd_buf,
           "ffwd_logic": ffwd_logic, "ffwd_hold": ffwd_hold, "ffwd_src": ffwd_src, "ffwd_snk": ffwd_snk}
 
 
@@ -1176,7 +1221,8 @@ COLUMN_GAP = 3.0
 
 def core():
     ea_cell = ea()
-    comparator = ffwd_cmp()
+    detector = ffwd_cmp_detect()
+    window = ffwd_cmp_window()
     logic = ffwd_logic()
     hold = ffwd_hold()
     buffer = ffwd_buf()
@@ -1184,24 +1230,25 @@ def core():
 
     def side(prefix, fb):
         return {"fb": fb, "drive": f"ff_{prefix}", "slow": f"{prefix}_slow", "fire_b": f"{prefix}_fire_b",
-                "kick_b": f"{prefix}_kick_b", "low_sense": f"{prefix}_low_sense"}
+                "kick_b": f"{prefix}_kick_b", "low": f"{prefix}_low"}
 
     def hold_of(prefix, fb):
         return {"fb": fb, "slow": f"{prefix}_slow", "arm": f"arm_{prefix}", "fire": f"fire_{prefix}"}
 
     def latch(prefix, detector, window):
         return {"det": detector, "win": window, "arm": f"arm_{prefix}", "fire": f"fire_{prefix}",
-                "low_sense": f"{prefix}_low_sense", "fire_b": f"{prefix}_fire_b",
-                "kick_b": f"{prefix}_kick_b"}
+                "low": f"{prefix}_low", "fire_b": f"{prefix}_fire_b", "kick_b": f"{prefix}_kick_b",
+                "off": f"off_{prefix}"}
 
     # block, net map from its ports to the core's nets
     left = [
         (bias(), {}),
         (decoupling(), {}),
         (ea_cell, {"inp": "vref_f", "inn": "fb_dn", "out": "src_in"}),
-        (drive_src(), {"in": "src_in", "drive": "ff_src", "fire": "fire_src", "active": "src_active"}),
-        (comparator, {"g1": "src_slow", "g2": "fb_dn", "out": "src_fall"}),
-        (comparator, {"g1": "vref_f", "g2": "fb_dn", "out": "src_below"}),
+        (drive_src(), {"in": "src_in", "drive": "ff_src", "fire": "fire_src", "off": "off_src",
+                       "active": "src_active"}),
+        (detector, {"g1": "src_slow", "g2": "fb_dn", "out": "src_fall"}),
+        (window, {"g1": "vref_f", "g2": "fb_dn", "out": "src_below"}),
         (logic, latch("src", "src_fall", "src_below")),
         (buffer, {"inp": "vref_f", "inn": "fb_dn", "en_b": "src_fire_b", "out": "ff_src"}),
         (hold, hold_of("src", "fb_dn")),
@@ -1210,9 +1257,10 @@ def core():
     right = [
         (stage, {}),
         (ea_cell, {"inp": "fb_up", "inn": "vref_f", "out": "snk_in"}),
-        (drive_snk(), {"in": "snk_in", "drive": "ff_snk", "fire": "fire_snk", "active": "snk_active"}),
-        (comparator, {"g1": "fb_up", "g2": "snk_slow", "out": "snk_rise"}),
-        (comparator, {"g1": "fb_up", "g2": "vref_f", "out": "snk_above"}),
+        (drive_snk(), {"in": "snk_in", "drive": "ff_snk", "fire": "fire_snk", "off": "off_snk",
+                       "active": "snk_active"}),
+        (detector, {"g1": "fb_up", "g2": "snk_slow", "out": "snk_rise"}),
+        (window, {"g1": "fb_up", "g2": "vref_f", "out": "snk_above"}),
         (logic, latch("snk", "snk_rise", "snk_above")),
         (buffer, {"inp": "fb_up", "inn": "vref_f", "en_b": "snk_fire_b", "out": "ff_snk"}),
         (hold, hold_of("snk", "fb_up")),
