@@ -1019,7 +1019,7 @@ def ffwd_cmp(name, nh):
         "MH": ("p", "hyst", "g2", "tail", snap(2 * nh), 1, 1),
         "MHS": ("p", "raw", "switch", "hyst", 0.5, 0.13, 1),
         "MHD": ("p", "vss", "out", "hyst", 0.5, 0.13, 1),
-        "M6": ("p", "mid", "vbp", "vdd", 1, 2, 1),
+        "M6": ("p", "mid", "vbp", "vdd", 4, 2, 2),
         "M3": ("n", "d1", "d1", "vss", 2, 3, 1),
         "M4": ("n", "raw", "d1", "vss", 2, 3, 1),
         "M5": ("n", "mid", "raw", "vss", 1, 0.5, 1),
@@ -1032,8 +1032,8 @@ def ffwd_cmp(name, nh):
     pair = {"A": table["M1"], "B": table["M2"]}
     load = {"A": table["M3"], "B": table["M4"]}
     rows = [
-        ("p", "vdd", pack([Tap("n", "vdd")] + devices_of(table, ["MT"]) + [Group("dABABABAd", pair, "vdd")]
-                          + devices_of(table, ["MH", "MHS", "MHD", "M6"]) + [Tap("n", "vdd")])),
+        ("p", "vdd", pack(devices_of(table, ["MT"]) + [Group("dABABABAd", pair, "vdd")]
+                          + devices_of(table, ["MH", "MHS", "MHD", "M6"]), tie=("n", "vdd"))),
         ("n", "vss", pack([Tap("p", "vss"), Group("dABBAd", load, "vss")] + devices_of(table, ["M5"])
                           + [Tap("p", "vss")], start=2.0)),
         ("std", "vss", pack(std_of(cells), start=2.0)),

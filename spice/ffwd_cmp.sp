@@ -26,9 +26,11 @@ XM3 d1 d1 vss vss sg13_lv_nmos w=2u l=3u
 XM4 raw d1 vss vss sg13_lv_nmos w=2u l=3u
 
 * Gain stage with an NMOS threshold near 0.35 V. The first stage swings only
-* up to its tail, about 0.7 V with the bus at 0.3 V.
+* up to its tail, about 0.7 V with the bus at 0.3 V. The pull-up is four bias
+* units, so the output falls within tens of ns. It draws nothing while the
+* output is low, which is its idle state.
 XM5 mid raw vss vss sg13_lv_nmos w=1u l=0.5u
-XM6 mid vbp vdd vdd sg13_lv_pmos w=1u l=2u
+XM6 mid vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 
 * restore logic level
 XI1 out mid vdd vss sg13g2_inv_1

@@ -1,5 +1,8 @@
 * Transient-assist regulator, top level
 
+* scale of the drawn wiring, 2 in the doubled-wiring crossing
+.param wiring=1
+
 .include ldo_ctrl.sp
 .include dac.sp
 .include core.sp
@@ -21,9 +24,9 @@ XDAC vdd vss out fb_dn fb_up
 * core
 XCORE vdd vddp vss vssp out vref fb_dn fb_up en_core release bias_ok vref_ok ldo_core
 
-* wiring of the drawn core
-* Its capacitors sit on the core's inner nets, reached by name from here, so
-* that the core's schematic stays free of ideal elements for LVS.
+* Wiring of the drawn core. Its capacitors sit on the core's inner nets,
+* reached by name from here, so that the core's schematic stays free of ideal
+* elements for LVS.
 .include core_wiring.sp
 
 * wire loads between the blocks

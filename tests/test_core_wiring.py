@@ -45,7 +45,8 @@ def generate(tmp_path, extracted=EXTRACTED, stdcell=""):
         if line.startswith("CW"):
             _, net, ground, value = line.split()
             assert ground == "vss"
-            values[net] = float(value.rstrip("f"))
+            assert value.startswith("{wiring*") and value.endswith("f}")
+            values[net] = float(value[len("{wiring*"):-2])
     return values
 
 

@@ -144,7 +144,7 @@ def main(extracted, output, schematics=os.path.join(ROOT, "spice"), stdcell=STDC
         handle.write(f"* {sum(lumped.values()) * 1e15:.0f} fF on the schematic's nets; "
                      f"{unmapped * 1e15:.0f} fF touch drawn nets that the schematic does not have\n")
         for index, (name, value) in enumerate(sorted(lumped.items())):
-            handle.write(f"CW{index} {name} vss {value * 1e15:.4g}f\n")
+            handle.write(f"CW{index} {name} vss {{wiring*{value * 1e15:.4g}f}}\n")
     print(f"wrote {output}: {len(lumped)} nets, {sum(lumped.values()) * 1e15:.0f} fF "
           f"from {total * 1e15:.0f} fF of wiring")
 
