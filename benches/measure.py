@@ -423,7 +423,8 @@ def bench_step_up(folder):
 def bench_step_down(folder):
     vdown, vup = sweep_edges(read_sweep(folder))
     worst, most, roughest = -math.inf, 0, 0.0
-    for label, name, edge in (("dn", "from_dn.txt", vdown), ("up", "from_up.txt", vup)):
+    for label, name, edge in (("dn", "from_dn.txt", vdown), ("up", "from_up.txt", vup),
+                              ("hold", "from_hold.txt", vdown)):
         table = read_table(os.path.join(folder, name))
         keep = after(table, STEP_START_S)
         rail = column(table, "v(out)")

@@ -1,4 +1,4 @@
-Load step 5 to 0 mA from each edge of the window
+Load step 5 to 0 mA from each edge of the window and from a source hold
 .param code=8 ten=1n en0=1 trelease=1u ramp=0 tramp=1n vref_v=0.3
 .include ../spice/ldo.sp
 .include supply.inc
@@ -45,5 +45,17 @@ let mn_a = i(Vmn)
 let fire_src_v = v(xdut.xcore.fire_src)
 let fire_snk_v = v(xdut.xcore.fire_snk)
 wrdata from_up.txt v(out) vdd_v mp_a mn_a fire_src_v fire_snk_v
+
+* start on the source edge while MP still holds 0.5 mA of the lagging buck's
+* deficit, so that the sink side arms only once MP has been switched off
+alter Vsw dc = $&sw_dn
+alter Vextra dc = -0.5m
+tran 5n 12u 0 50n
+let vdd_v = v(vdd)
+let mp_a = i(Vmp)
+let mn_a = i(Vmn)
+let fire_src_v = v(xdut.xcore.fire_src)
+let fire_snk_v = v(xdut.xcore.fire_snk)
+wrdata from_hold.txt v(out) vdd_v mp_a mn_a fire_src_v fire_snk_v
 .endc
 .end

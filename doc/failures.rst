@@ -474,3 +474,73 @@ Burst profile with the drawn core's wiring (burst, tt)
    mended. The drawn wiring also shows 67 fF between fb_dn and vref_f and
    46 fF between fb_dn and the source detector's recent level, which a
    grounded capacitor cannot model and which would move both with the bus.
+
+Sequencing with the drawn wiring
+--------------------------------
+
+Each entry below comes from runs of the schematic netlists with the drawn
+core's wiring on their nets, at the corner and code given.
+
+Decision nets slewed by nanoamps (burst, tt)
+   The 463 mV above came from three nodes that a sequencing decision reads,
+   each driven by tens of nA through 56 to 127 fF of wiring: the replica's
+   release sense (``low_sense``), and the two activity flags' sense nodes.
+   The source path stayed fired 1.5 us after the load released, the sink
+   path stayed disarmed meanwhile, and its recent level, tied to the bus
+   while disarmed, left its detector nothing to see once it was armed. The
+   replica's buffer now sits beside the replica, so the long wire is driven
+   by a gate (``low_sense`` is 3.7 fF in the new extraction). Each flag is a
+   1:20 replica of its device against 1 uA, with its inverter beside it
+   (5.4 and 5.9 fF). A path armed with its bus already past its window
+   comparator's trip now fires on the level for about 0.1 us, the window
+   comparator's inside state resets the latch, and each side's own loop is
+   switched off for about 80 ns when its window comparator returns inside.
+   With the estimated wiring of the new nets the burst read 97.0 mV at tt,
+   and with the redrawn core's wiring 89.4 mV (tt), 91.3 mV (slow_cold) and
+   90.4 mV (fast_hot).
+
+Edge sweeps failing at their first point with hysteresis (window, tt, code 8; step runs, code 15)
+   Once the comparators had hysteresis, the first operating point of the
+   edge sweeps failed in gmin stepping, source stepping and the transient
+   fallback, while an ``op`` at the same point converged in 5 s. Three causes
+   were found in turn. The hysteresis finger's switch was driven from the
+   comparator's gain stage, and moving it behind the output inverter let the
+   code 8 point converge. The arming one-shot was wired as arm AND the
+   delayed arm, so it was high at every DC point and fired the path at any
+   operating point the stepping passed through. It is now arm AND NOT the
+   delayed arm. Then the finger, switched at its source, left that node
+   floating while off, and the code 15 points still failed. The finger's
+   current is now steered to vss while off, and the points converged in 11
+   to 19 s. After the redrawn core's wiring and a stronger gain-stage pull-up
+   the code 15 points failed again (step-up at fast_hot, step-down at tt,
+   slow_cold and fast_hot). With the node shunt at 10 pS instead of 1 pS
+   the same points converged, so the sign-off now uses 10 pS. Sparse without
+   ``noopiter`` also converged at one of them. Neither the KLU nor the
+   Sparse solver alone, ``optran`` settings, a larger ``itl1`` or more gmin
+   steps did.
+
+Hysteresis read low from the regulator's DC sweeps (window, tt)
+   Two attempts measured each window comparator's trip less its release
+   from DC sweeps of the whole regulator, one sweeping back from beyond the
+   trip inside the window bench and one in a bench of its own. At code 0
+   both read 9.5 to 13.3 mV. At code 15 the window bench's sweeps read 8.8
+   and 3.1 mV, because where a device's loop turns on or off the next sweep
+   point can land the comparator in its other state, while a slow transient
+   ramp of the same circuit read about 12.6 and 13 mV. The separate bench
+   took 85 s a run and could not start with a path tripped at code 8. The
+   rows are therefore measured on the window comparator alone, in a block
+   bench with a slow transient ramp out and back.
+
+Comparators of 60 to 110 ns at a hand-over (step from the sink edge, tt, code 8)
+   A 0 to 5 mA step from the rail held on its sink edge took the rail
+   96.4 mV below Vdown, as the load's return at 35.1 us did in the burst
+   (99.6 mV, estimated wiring of the new nets). The sink's window
+   comparator released 120 ns after its bus had crossed the release point,
+   the sink flag fell 58 ns after MN had stopped (82 fF of wiring on its
+   sense node), and the source path's detector and window comparator took
+   another 110 and 35 ns. The gain stage's pull-up was one bias unit
+   against the inverter's input and 17 fF of wiring. It is now four units,
+   which draw nothing in the idle state, and with the flags' sense nodes
+   local the same step reached 81.8 mV below Vdown (scratch runs). Doubling
+   the comparator tails gained another 10 mV but costs 2 uA in the dead
+   zone, so it was not taken.

@@ -27,12 +27,12 @@ XCVF vref_f vss cap_cmim w=20u l=20u
 * source loop
 XEAP vdd vss vref_f fb_dn vbp src_in ea
 XDRP vdd vss src_in ff_src gp vbp vbn fire_src off_src src_active drive_src
-XFFP vdd vss fb_dn vref_f vbp vbn ff_src arm_src fire_src off_src ffwd_src
+XFFP vdd vss fb_dn vref_f vbp vbn ff_src arm_src release fire_src off_src ffwd_src
 
 * sink loop
 XEAN vdd vss fb_up vref_f vbp snk_in ea
 XDRN vdd vss snk_in ff_snk gn vbp vbn fire_snk off_snk snk_active drive_snk
-XFFN vdd vss fb_up vref_f vbp vbn ff_snk arm_snk fire_snk off_snk ffwd_snk
+XFFN vdd vss fb_up vref_f vbp vbn ff_snk arm_snk release fire_snk off_snk ffwd_snk
 
 * output devices and clamps
 XOUT vdd vddp vss vssp out gp gn release src_active snk_active off_src off_snk

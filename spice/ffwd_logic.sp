@@ -1,14 +1,19 @@
 * Feed-forward latch and one-shots
 
-.subckt ffwd_logic vdd vss vbn det win arm low fire fire_b kick_b off
+.subckt ffwd_logic vdd vss vbn det win arm release low fire fire_b kick_b on_b off
 
-* Fire on the bus's level alone for about 0.1 us after arming, so that a path
-* armed with its bus already past the window comparator's trip fires at once.
-* Its detector cannot, because the recent level was held at the bus while
-* disarmed. After that a firing needs the detector too.
+* Fire on the bus's level alone for about 0.1 us after the other side's device
+* has let this side arm, so that a path armed with its bus already past the
+* window comparator's trip fires at once. Its detector cannot, because the
+* recent level was held at the bus while disarmed. Never do so at enable,
+* while the buses still settle from vss. After that a firing needs the
+* detector too.
 XAI arm_b arm vdd vss sg13g2_inv_1
-XMAU wait arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XRI release_b release vdd vss sg13g2_inv_1
+XMAR armed_by release_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMAU wait arm armed_by vdd sg13_lv_pmos w=0.5u l=0.13u
 XMAD wait vbn vss vss sg13_lv_nmos w=1.2u l=2u
+XMAC wait release_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 XCAR wait vss cap_cmim w=5u l=5u
 XAB wait_b wait vdd vss sg13g2_inv_1
 XAY young_arm arm_b wait_b vdd vss sg13g2_nor2_1
@@ -16,20 +21,22 @@ XDY cause_b det young_arm vdd vss sg13g2_nor2_1
 XDI cause cause_b vdd vss sg13g2_inv_1
 XS set cause win arm vdd vss sg13g2_and3_1
 
-* Reset when the replica reads the buffer's current as low, but never within
-* about 0.7 us of firing or while set is high. The kick can lift the rail back
-* past the buffer's threshold, and a reset then would let the rail fall and
-* fire the path again. The window comparator's inside state, a few mV inside
-* vref at the bus, resets at once, and so does disarming.
+* Reset when the replica reads the buffer's current as low or the window
+* comparator is back inside, but never within about 0.7 us of firing or while
+* set is high, and at once on disarming. The kick can lift the rail back
+* inside, and a reset then would let the rail fall and fire the path again.
+* Inside, the buffer is held off instead and takes over again without a kick
+* if the rail falls back past the trip.
 XRY fire_b late vss rhigh w=0.5u l=340u
 XCY late vss cap_cmim w=26u l=26u
 XLB late_b late vdd vss sg13g2_buf_1
 XYB young_b fire late_b vdd vss sg13g2_nand2_1
 XYI young young_b vdd vss sg13g2_inv_1
 XH hold young set vdd vss sg13g2_nor2_1
-XRL low_b low hold vdd vss sg13g2_nand2_1
-XRA keep low_b arm win vdd vss sg13g2_and3_1
-XR reset keep vdd vss sg13g2_inv_1
+XLN low_n low vdd vss sg13g2_inv_1
+XLW done low_n win vdd vss sg13g2_nand2_1
+XRL done_b done hold vdd vss sg13g2_nand2_1
+XR reset done_b arm vdd vss sg13g2_nand2_1
 
 * Snap the timer to vss once it has run out, while fired. Its slow ramp
 * otherwise holds the buffer's gates near mid-rail, and at that crossing a
@@ -41,6 +48,9 @@ XYF snap fire vss vss sg13_lv_nmos w=0.5u l=0.13u
 XQ fire reset fire_n vdd vss sg13g2_nor2_1
 XQN fire_n set fire vdd vss sg13g2_nor2_1
 XFB fire_b fire vdd vss sg13g2_inv_1
+
+* buffer on while fired and outside
+XON on_b fire win vdd vss sg13g2_nand2_1
 
 * kick for about 40 ns after firing, 200 kohm and 0.3 pF
 XRD fire_b delay vss rhigh w=0.5u l=68u

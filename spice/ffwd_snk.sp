@@ -1,6 +1,6 @@
 * Sink-side feed-forward
 
-.subckt ffwd_snk vdd vss fb vref vbp vbn drive arm fire off
+.subckt ffwd_snk vdd vss fb vref vbp vbn drive arm release fire off
 
 * recent level of the bus, 14 Mohm and 2 pF for about 28 us
 XRS fb slow vss rhigh w=0.5u l=4700u
@@ -16,18 +16,18 @@ XCA vdd vss fb slow vbp rise ffwd_cmp n1=4 n2=3 nh=0.4
 XCB vdd vss fb vref vbp above ffwd_cmp n1=4 n2=3 nh=1.5
 
 * latch, kick, release and switch-off
-XL vdd vss vbn rise above arm low fire fire_b kick_b off ffwd_logic
+XL vdd vss vbn rise above arm release low fire fire_b kick_b on_b off ffwd_logic
 
 * buffer into the drive's feed-forward diode
-XB vdd vss fb vref vbp fire_b drive ffwd_buf
+XB vdd vss fb vref vbp on_b drive ffwd_buf
 
 * kick, twelve bias units for 3 uA, or about 5 mA at MN
 XRK vbp kick_gate vdd rhigh w=0.5u l=68u
 XMK kick_leg kick_gate vdd vdd sg13_lv_pmos w=12u l=2u ng=6
 XMKS drive kick_b kick_leg vdd sg13_lv_pmos w=2u l=0.13u
 
-* hold the diode at vss while idle
-XMZ drive fire_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+* hold the diode at vss while the buffer is off
+XMZ drive on_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * Replica of the diode's current against 50 nA, about 0.1 mA at MN. Its
 * buffer sits beside it, so the long wire to the latch is driven by a gate.

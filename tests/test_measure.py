@@ -252,10 +252,11 @@ def test_step_up_bench_prints_firings_and_ripple(tmp_path, monkeypatch, capsys):
     assert float(printed.split("ripple_1ma_mv = ")[1].split()[0]) < 0.1
 
 
-@pytest.mark.parametrize("dn_fires, up_fires", [(4, 1), (1, 4)])
-def test_step_down_reports_the_worse_edge(tmp_path, monkeypatch, capsys, dn_fires, up_fires):
+@pytest.mark.parametrize("dn_fires, up_fires, hold_peak", [(4, 1, 0.620), (1, 4, 0.620), (1, 1, 0.650)])
+def test_step_down_reports_the_worse_edge(tmp_path, monkeypatch, capsys, dn_fires, up_fires, hold_peak):
     write_table(tmp_path / "edges.txt", window_sweep(0.56, 0.535, 0.585))
-    for name, peak, fires in (("from_dn.txt", 0.640, dn_fires), ("from_up.txt", 0.615, up_fires)):
+    for name, peak, fires in (("from_dn.txt", 0.640, dn_fires), ("from_up.txt", 0.615, up_fires),
+                              ("from_hold.txt", hold_peak, 1)):
         run = step_run(0, 0)
         run["v(out)"] = np.where(run["time"] < 2e-6, 0.54, peak)
         run["fire_snk_v"] = step_run(fires, 0)["fire_src_v"]
@@ -263,8 +264,8 @@ def test_step_down_reports_the_worse_edge(tmp_path, monkeypatch, capsys, dn_fire
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "step_down"]) == 0
     printed = capsys.readouterr().out
-    assert "overshoot_mv = 55" in printed
-    assert "fires = 4\n" in printed
+    assert float(printed.split("overshoot_mv = ")[-1].split()[0]) == pytest.approx((max(0.640, hold_peak) - 0.585) * 1e3, abs=0.5)
+    assert f"fires = {max(dn_fires, up_fires)}\n" in printed
 
 
 def test_step_bench_fails_without_firing_columns(tmp_path, monkeypatch, capsys):
