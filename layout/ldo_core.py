@@ -1093,6 +1093,7 @@ def ffwd_buf():
 def ffwd_logic():
     cells = {
         "XAI": ("sg13g2_inv_1", {"A": "arm", "Y": "arm_b"}),
+        "XRI": ("sg13g2_inv_1", {"A": "release", "Y": "release_b"}),
         "XAB": ("sg13g2_inv_1", {"A": "wait", "Y": "wait_b"}),
         "XAY": ("sg13g2_nor2_1", {"A": "arm_b", "B": "wait_b", "Y": "young_arm"}),
         "XDY": ("sg13g2_nor2_1", {"A": "det", "B": "young_arm", "Y": "cause_b"}),
@@ -1103,12 +1104,14 @@ def ffwd_logic():
         "XYB": ("sg13g2_nand2_1", {"A": "fire", "B": "late_b", "Y": "young_b"}),
         "XYI": ("sg13g2_inv_1", {"A": "young_b", "Y": "young"}),
         "XH": ("sg13g2_nor2_1", {"A": "young", "B": "set", "Y": "hold"}),
-        "XRL": ("sg13g2_nand2_1", {"A": "low", "B": "hold", "Y": "low_b"}),
-        "XRA": ("sg13g2_and3_1", {"A": "low_b", "B": "arm", "C": "win", "X": "keep"}),
-        "XR": ("sg13g2_inv_1", {"A": "keep", "Y": "reset"}),
+        "XLN": ("sg13g2_inv_1", {"A": "low", "Y": "low_n"}),
+        "XLW": ("sg13g2_nand2_1", {"A": "low_n", "B": "win", "Y": "done"}),
+        "XRL": ("sg13g2_nand2_1", {"A": "done", "B": "hold", "Y": "done_b"}),
+        "XR": ("sg13g2_nand2_1", {"A": "done_b", "B": "arm", "Y": "reset"}),
         "XQ": ("sg13g2_nor2_1", {"A": "reset", "B": "fire_n", "Y": "fire"}),
         "XQN": ("sg13g2_nor2_1", {"A": "set", "B": "fire", "Y": "fire_n"}),
         "XFB": ("sg13g2_inv_1", {"A": "fire", "Y": "fire_b"}),
+        "XON": ("sg13g2_nand2_1", {"A": "fire", "B": "win", "Y": "on_b"}),
         "XDB": ("sg13g2_buf_1", {"A": "delay", "X": "delay_b"}),
         "XK": ("sg13g2_nand2_1", {"A": "fire", "B": "delay_b", "Y": "kick_b"}),
         "XWB": ("sg13g2_inv_1", {"A": "outside", "Y": "outside_b"}),
@@ -1116,22 +1119,24 @@ def ffwd_logic():
     }
     # one-shot pull-ups and sinks, timer snap
     table = {
-        "MAU": ("p", "wait", "arm", "vdd", 0.5, 0.13, 1),
+        "MAR": ("p", "armed_by", "release_b", "vdd", 0.5, 0.13, 1),
+        "MAU": ("p", "wait", "arm", "armed_by", 0.5, 0.13, 1),
         "MWU": ("p", "outside", "win_b", "vdd", 0.5, 0.13, 1),
         "MAD": ("n", "wait", "vbn", "vss", 1.2, 2, 1),
+        "MAC": ("n", "wait", "release_b", "vss", 0.5, 0.13, 1),
         "MWD": ("n", "outside", "vbn", "vss", 1.2, 2, 1),
         "MYS": ("n", "late", "young_b", "snap", 0.5, 0.5, 1),
         "MYF": ("n", "snap", "fire", "vss", 0.5, 0.13, 1),
     }
-    ports = ["vdd", "vss", "vbn", "det", "win", "arm", "low", "fire", "fire_b", "kick_b", "off"]
-    arming = ["XAI", "XAB", "XAY", "XDY", "XDI", "XS", "XWI"]
-    release = ["XLB", "XYB", "XYI", "XH", "XRL", "XRA", "XR"]
-    latch = ["XQ", "XQN", "XFB", "XDB", "XK", "XWB", "XOF"]
+    ports = ["vdd", "vss", "vbn", "det", "win", "arm", "release", "low", "fire", "kick_b", "on_b", "off"]
+    arming = ["XAI", "XRI", "XAB", "XAY", "XDY", "XDI", "XS", "XWI"]
+    release = ["XLB", "XYB", "XYI", "XH", "XLN", "XLW", "XRL", "XR"]
+    latch = ["XQ", "XQN", "XFB", "XON", "XDB", "XK", "XWB", "XOF"]
     # split the one-shot delay into five segments
     late = [("fire_b" if k == 0 else f"y{k}", "late" if k == 4 else f"y{k + 1}", 68) for k in range(5)]
     rows = [
-        ("p", "vdd", pack(devices_of(table, ["MAU", "MWU"]), tie=("n", "vdd"))),
-        ("n", "vss", pack(devices_of(table, ["MAD", "MWD", "MYS", "MYF"]), tie=("p", "vss"))),
+        ("p", "vdd", pack(devices_of(table, ["MAR", "MAU", "MWU"]), tie=("n", "vdd"))),
+        ("n", "vss", pack(devices_of(table, ["MAD", "MAC", "MWD", "MYS", "MYF"]), tie=("p", "vss"))),
         ("std", "vss", pack(std_of(cells, arming), gap=1.6, tie=("p", "vss"))),
         ("std", "vss", pack(std_of(cells, release), gap=1.6, tie=("p", "vss"))),
         ("std", "vss", pack(std_of(cells, latch), gap=1.6, tie=("p", "vss"))),
@@ -1173,7 +1178,7 @@ def ffwd_side(name):
     table = {
         "MK": ("p", "kick_leg", "kick_gate", "vdd", 12, 2, 6),
         "MKS": ("p", "drive", "kick_b", "kick_leg", 2, 0.13, 1),
-        "MZ": ("n", "drive", "fire_b", "vss", 0.5, 0.13, 1),
+        "MZ": ("n", "drive", "on_b", "vss", 0.5, 0.13, 1),
         "MR": ("n", "low_sense", "drive", "vss", 4, 0.5, 2),
         "MRP": ("p", "low_sense", "vbp", "vdd", 0.5, 5, 1),
     }
@@ -1181,7 +1186,7 @@ def ffwd_side(name):
     # recent level, 4700 um of rhigh as 100 segments, and its capacitor
     recent = [("fb" if k == 0 else f"s{k}", "slow" if k == segments - 1 else f"s{k + 1}", 47)
               for k in range(segments)]
-    ports = ["vdd", "vss", "fb", "vbp", "drive", "slow", "fire_b", "kick_b", "low"]
+    ports = ["vdd", "vss", "fb", "vbp", "drive", "slow", "on_b", "kick_b", "low"]
     # Keep the replica, its load and its buffer together at the left end, so
     # that low_sense stays one short track and only low runs to the latch.
     rows = [
@@ -1229,7 +1234,7 @@ def core():
     stage = output_stage()
 
     def side(prefix, fb):
-        return {"fb": fb, "drive": f"ff_{prefix}", "slow": f"{prefix}_slow", "fire_b": f"{prefix}_fire_b",
+        return {"fb": fb, "drive": f"ff_{prefix}", "slow": f"{prefix}_slow", "on_b": f"{prefix}_on_b",
                 "kick_b": f"{prefix}_kick_b", "low": f"{prefix}_low"}
 
     def hold_of(prefix, fb):
@@ -1237,7 +1242,7 @@ def core():
 
     def latch(prefix, detector, window):
         return {"det": detector, "win": window, "arm": f"arm_{prefix}", "fire": f"fire_{prefix}",
-                "low": f"{prefix}_low", "fire_b": f"{prefix}_fire_b", "kick_b": f"{prefix}_kick_b",
+                "low": f"{prefix}_low", "on_b": f"{prefix}_on_b", "kick_b": f"{prefix}_kick_b",
                 "off": f"off_{prefix}"}
 
     # block, net map from its ports to the core's nets
@@ -1250,7 +1255,7 @@ def core():
         (detector, {"g1": "src_slow", "g2": "fb_dn", "out": "src_fall"}),
         (window, {"g1": "vref_f", "g2": "fb_dn", "out": "src_below"}),
         (logic, latch("src", "src_fall", "src_below")),
-        (buffer, {"inp": "vref_f", "inn": "fb_dn", "en_b": "src_fire_b", "out": "ff_src"}),
+        (buffer, {"inp": "vref_f", "inn": "fb_dn", "en_b": "src_on_b", "out": "ff_src"}),
         (hold, hold_of("src", "fb_dn")),
         (ffwd_src(), side("src", "fb_dn")),
     ]
@@ -1262,7 +1267,7 @@ def core():
         (detector, {"g1": "fb_up", "g2": "snk_slow", "out": "snk_rise"}),
         (window, {"g1": "fb_up", "g2": "vref_f", "out": "snk_above"}),
         (logic, latch("snk", "snk_rise", "snk_above")),
-        (buffer, {"inp": "fb_up", "inn": "vref_f", "en_b": "snk_fire_b", "out": "ff_snk"}),
+        (buffer, {"inp": "fb_up", "inn": "vref_f", "en_b": "snk_on_b", "out": "ff_snk"}),
         (hold, hold_of("snk", "fb_up")),
         (ffwd_snk(), side("snk", "fb_up")),
     ]
