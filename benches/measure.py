@@ -21,7 +21,9 @@ READY_BAND = 0.10         # start-up settles within 10 percent
 CORE_IDLE_A = 7.2e-6      # design idle current of the core, supply side, both hold followers included
 CORE_IDLE_BAND = 0.25
 ENABLE_TIME_S = 12e-6     # enable edge of the start-up deck
-IQ_WINDOW_S = 15e-6       # idle current averaged over the end of the run
+IQ_WINDOW_S = 20e-6       # idle current averaged over the end of the run
+IQ_SETTLED = 0.02         # the two halves of that span agree within this share
+IQ_PROFILE_S = 10e-6      # the supply current is printed at this spacing
 LOOP_CURRENT_BAND = 0.05
 TAIL_SHARE_MAX = 0.60     # largest share of its tail that an OTA may carry
 SLOPE_FACTOR = 1.3        # weak-inversion slope of the OTA's input pair
@@ -365,10 +367,26 @@ def emit(name, value):
 
 def bench_iq(folder):
     table = read_table(os.path.join(folder, "iq.txt"))
-    keep = column(table, "time") >= column(table, "time")[-1] - IQ_WINDOW_S
-    total = idle_current(column(table, "supply_a")[keep], column(table, "mp_a")[keep],
-                         column(table, "mn_a")[keep], column(table, "rail_a")[keep])
-    emit("iq_ua", np.mean(total) * 1e6)
+    time = column(table, "time")
+    total = idle_current(column(table, "supply_a"), column(table, "mp_a"),
+                         column(table, "mn_a"), column(table, "rail_a"))
+
+    # supply current over the whole run, for the log
+    for mark in np.arange(IQ_PROFILE_S, time[-1] + 1e-12, IQ_PROFILE_S):
+        near = np.abs(time - mark) <= IQ_PROFILE_S / 4
+        emit(f"iq_at_{mark * 1e6:.0f}us_ua", np.mean(total[near]) * 1e6)
+
+    # judge only a settled end of the run
+    start = time[-1] - IQ_WINDOW_S
+    if time[0] > start:
+        raise MeasureError(f"run shorter than {IQ_WINDOW_S * 1e6:.0f} us")
+    early = total[(time >= start) & (time < start + IQ_WINDOW_S / 2)]
+    late = total[time >= start + IQ_WINDOW_S / 2]
+    if abs(np.mean(late) - np.mean(early)) > IQ_SETTLED * abs(np.mean(late)):
+        raise MeasureError(f"idle current still moving: {np.mean(early) * 1e6:.3f} uA, "
+                           f"then {np.mean(late) * 1e6:.3f} uA")
+    keep = time >= start
+    emit("iq_ua", np.mean(total[keep]) * 1e6)
     emit("mp_ua", np.mean(column(table, "mp_a")[keep]) * 1e6)
     emit("mn_ua", np.mean(column(table, "mn_a")[keep]) * 1e6)
 

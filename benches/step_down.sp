@@ -20,11 +20,13 @@ set wr_vecnames
 
 * measure both edges
 set table = edges
+set edge_reach = 56
 .include edges.inc
 set sink_edge = $&sw_up
+set source_edge = $&sw_dn
 
 * start on the source edge, where the buck falls 10 uA short of the load
-alter Vsw dc = $&sw_dn
+alter Vsw dc = $source_edge
 alter Vextra dc = -10u
 save v(out) v(vdd) i(Vmp) i(Vmn) v(xdut.xcore.fire_src) v(xdut.xcore.fire_snk)
 tran 5n 12u 0 50n
@@ -48,7 +50,7 @@ wrdata from_up.txt v(out) vdd_v mp_a mn_a fire_src_v fire_snk_v
 
 * start on the source edge while MP still holds 0.5 mA of the lagging buck's
 * deficit, so that the sink side arms only once MP has been switched off
-alter Vsw dc = $&sw_dn
+alter Vsw dc = $source_edge
 alter Vextra dc = -0.5m
 tran 5n 12u 0 50n
 let vdd_v = v(vdd)

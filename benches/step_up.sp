@@ -20,6 +20,7 @@ set wr_vecnames
 
 * measure both edges
 set table = edges
+set edge_reach = 56
 .include edges.inc
 
 * start on the source edge, where the buck falls 10 uA short of the load

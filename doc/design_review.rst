@@ -503,10 +503,9 @@ reviewer.
        feed-forward blocks alone gives 450 mV, that of the gate drives alone
        342 mV, and that of the buses alone 65.0 mV.
      - critical
-     - Not mended. The feed-forward sequence (kick, minimum hold, arming)
-       must be made to hold with the drawn capacitance.
-     - Burst bench at tt and fast_hot (function and function_tt rows),
-       listed in the pending list.
+     - Mended by the sequencing change of findings G1 to G3 below.
+     - Burst bench at the three corners (function, function_tt,
+       no_overlap, dead_zone_conduction rows); results under G1.
    * - D3
      - fb_dn runs beside vref_f (67 fF) and beside the source detector's
        recent level (46 fF), so a bus edge moves the reference and the
@@ -517,3 +516,175 @@ reviewer.
        levels in the drawn core.
      - Extraction of the drawn core. No bench covers the coupling while the
        sign-off simulates the schematic.
+
+Review of the drawn core and of its sequencing
+----------------------------------------------
+
+Findings G1 to G9 and H1 to H5 come from a review of the drawn core (its
+netlists, layout and pending list, a clean-clone CI run, and short runs at
+tt with the sequencing nets saved) and from a hand review of the revised
+plan. G4 and G6 to G8 concern the extracted sign-off and the floor plan and
+are kept for that work, except where a run below already covers them. The
+sequencing change that answers G1 to G3 and H1 to H3 was then reviewed by
+hand calculation by a reviewer who had no part in it, with the
+specification, the plan and a description of the change, giving K1 to K7.
+Results are from ``signoff sim`` runs of the schematic netlists with the
+drawn core's wiring on their nets, named by bench, corner and code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and result so far
+   * - G1
+     - Burst, tt, code 8, with the drawn wiring: the source path stays
+       fired 1.5 us after the load releases, because its release sense, a
+       50 nA pull-up, slews 130 fF of wiring at 0.43 V/us. The burst reads
+       463 mV.
+     - fatal
+     - The replica's buffer sits beside the replica (3.7 fF on the sense
+       node), each activity flag is a 1:20 replica of its device against
+       1 uA with its gate beside it (5 to 6 fF), and the window
+       comparator's inside state resets the latch.
+     - RESULT_G1
+   * - G2
+     - Same run: the sink path, armed with the rail 230 mV above Vset, never
+       fires, because its recent level followed the bus while disarmed.
+     - fatal
+     - For about 0.1 us after the other side's device lets a side arm, the
+       window comparator's level alone fires the path.
+     - Burst bench as under G1. No step bench arms a path with its bus
+       already past its trip, so this case is seen in the burst only.
+   * - G3
+     - The activity flags hang on 60 nA and lag their devices by about
+       0.7 us, so a side stays disarmed after the other device has stopped.
+     - serious
+     - Disarming reads only the other device's flag (not its latch), and
+       the flag falls within about 11 ns of its device (scratch run of a
+       step from the sink edge, tt, code 8).
+     - no_overlap and dead_zone_conduction rows of the burst bench, results
+       under G1.
+   * - G5
+     - Step-up, slow_cold, code 15: the kick drives MP to 12 mA, the rail
+       rises 34 mV and dips 24 mV again while the buffer holds 4.5 mA 51 mV
+       below Vdown.
+     - serious
+     - Not mended. The kick still has a fixed length and the buffer a fixed
+       tail, so the hold-ripple rows stay unmet.
+     - hold_ripple rows of the step benches, listed in the pending list.
+   * - G8
+     - 10 of 180 window runs and the slow_cold burst abort.
+     - serious
+     - The burst at slow_cold now completes. The edge sweeps start both
+       halves at the set point, the comparator's hysteresis finger is
+       steered so that no node floats, and the node shunt is 10 pS. DC
+       sweeps still have no node damping, so a sweep can still fail at a
+       point where a latch changes state.
+     - RESULT_G8
+   * - G9
+     - Idle bench on the extracted core, tt, code 0: a detector crawls from
+       1.2 V to 0 V over 9 us while its recent level settles and holds an
+       inverter at mid-supply, 14.6 uA against 12.
+     - serious
+     - Every feed-forward comparator has hysteresis, so its gain stage
+       snaps, and its pull-up draws nothing in the idle state.
+     - RESULT_G9
+   * - H1
+     - A rule that fires an armed path whenever its bus is past the window
+       comparator's trip re-fires it at each release at slow_cold for parts
+       at 1.5 to 3 sigma.
+     - fatal
+     - The level fires a path only in the 0.1 us after arming. Each window
+       comparator has hysteresis from a steered finger, about 13 mV at the
+       bus.
+     - RESULT_H1
+   * - H2
+     - The buffer loop is shown only at 2, 5 and 10 mA, while the path
+       stays fired down to 0.1 mA, where the diode and gate poles leave 0
+       to 20 degrees.
+     - serious
+     - Not mended in the circuit (the buffer's tail is fixed). The buffer
+       loop's stability is now an own row at 0.1, 0.3, 2, 5 and 10 mA.
+     - RESULT_H2
+   * - H3
+     - slow_cold, code 15, 5 to 0 mA from a source hold still carrying
+       current: only MP's slow nodes turn it off, and the sink arms late.
+     - serious
+     - The window comparator's return inside switches the side's own diode
+       node and gate off for about 80 ns, and the flag re-arms the other
+       side within about 11 ns.
+     - RESULT_H3
+   * - H4
+     - A fixed kick of about 5 mA (12 mA at slow_cold) lifts the rail
+       18 mV against a 1 mA deficit.
+     - serious
+     - Not mended. A kick rebound no longer ends the path (K1), but the kick
+       still has a fixed length.
+     - hold_ripple_1ma row, listed in the pending list.
+   * - H5
+     - slow_cold, code 15: the held error at 5 mA puts the undershoot table
+       at 101 to 109 mV.
+     - serious
+     - Not mended (fixed buffer tail). The undershoot row is met at every
+       corner in the runs under K1.
+     - RESULT_H5
+   * - K1
+     - slow_cold, code 0, a 0 to 0.6 mA step: the kick lifts the rail
+       inside, the inside state resets the latch at once, and the detector
+       fires the path again about every 1 us (estimate).
+     - fatal
+     - The inside state holds the buffer off but resets the latch only
+       after the 0.7 us minimum hold, so the buffer takes over again without
+       a new kick if the rail falls back.
+     - fires_1ma and fires_5ma rows of the step-up bench. No bench runs a
+       0.6 mA step.
+   * - K2
+     - The comparators take 60 to 110 ns at a hand-over, so the 0 to 5 mA
+       edge that comes while the sink holds the buck's surplus reaches about
+       100 mV below Vdown at tt, and an estimated 105 to 125 mV at
+       slow_cold.
+     - fatal
+     - The gain stage's pull-up is four bias units, idle-free, and the flags
+       are local. Boosting the comparator tails during events was not done.
+     - Burst bench, whose load returns at 35.1 us while the sink holds the
+       surplus; results under G1.
+   * - K3
+     - The arming one-shot also followed enable, so a path could fire on
+       the level while the buses still settle from vss.
+     - serious
+     - The one-shot's node is held low while release is low, so it acts
+       only when the other side's device lets a side arm.
+     - RESULT_K3
+   * - K4
+     - A detector whose pair and follower offsets together fall in its
+       4 mV hysteresis band stays high after a hold, so set stays high and
+       the replica cannot reset the path (3 sigma estimate).
+     - serious
+     - Not mended. The window comparator's inside state still ends such a
+       path once the rail is back inside.
+     - Open: no bench looks at a static bus right after a hold with
+       mismatch.
+   * - K5
+     - The detector's node, tied to the bus while disarmed, shares its
+       charge onto the bus at each disarm.
+     - minor
+     - Not mended.
+     - Open.
+   * - K6
+     - The switch-off pulse is keyed to the window comparator, so a hold by
+       the linear loop alone below about 0.45 mA gets no pulse, and a
+       release at 3 sigma can come with MP at about 0.2 mA.
+     - minor
+     - Not mended.
+     - Open.
+   * - K7
+     - With en low the nodes held only by bias currents settle where
+       leakages balance, and a standard cell on one can draw tens of uA.
+     - minor
+     - Not mended.
+     - Open: no bench measures the disabled current of the whole core.
+

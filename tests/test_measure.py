@@ -297,14 +297,27 @@ def test_idle_current_adds_both_devices(source, sink):
 
 
 def test_iq_bench_known_answer(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 40e-6, 401)
+    time = np.linspace(0, 60e-6, 601)
     write_table(tmp_path / "iq.txt", {"time": time, "supply_a": np.full_like(time, 6e-6),
                                       "rail_a": np.full_like(time, 0.5e-6),
                                       "mp_a": np.full_like(time, 1e-9),
                                       "mn_a": np.full_like(time, 2e-9)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "iq"]) == 0
-    assert "iq_ua = 6.50" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "iq_ua = 6.50" in printed
+    assert "iq_at_30us_ua = 6.50" in printed
+
+
+def test_iq_bench_rejects_a_current_still_moving(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 60e-6, 601)
+    crawl = np.where(time > 45e-6, 13e-6, 6e-6)
+    write_table(tmp_path / "iq.txt", {"time": time, "supply_a": crawl,
+                                      "rail_a": np.full_like(time, 0.5e-6),
+                                      "mp_a": np.zeros_like(time), "mn_a": np.zeros_like(time)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "iq"]) != 0
+    assert "iq_ua" not in capsys.readouterr().out
 
 
 # Excursions
