@@ -6,7 +6,7 @@ CROSSINGS := crossings/crossings.toml
 BENCHES := iq window codes step_up step_down loop burst startup detect
 PYTHON ?= python3
 
-.PHONY: all netlists layout picture wiring core check unit signoff pending blocks crossings rules demo $(BENCHES)
+.PHONY: all netlists layout picture wiring core check unit signoff pending blocks crossings wiring_crossing rules demo $(BENCHES)
 
 all: netlists layout
 
@@ -80,6 +80,10 @@ blocks: netlists
 crossings: netlists
 	signoff run $(CROSSINGS) -j 2; status=$$?; \
 	$(PYTHON) tools/crossings_table.py $(CROSSINGS) build/signoff/crossings doc/crossings_table.rst && exit $$status
+
+# Burst profile at tt with every wiring capacitance of the drawn core doubled, outside CI
+wiring_crossing: netlists
+	-signoff sim $(CONFIG) burst --corner tt --at wiring=2 --out build/signoff/wiring_crossing
 
 # Latch-up tie reach and wide-metal spacing of the drawn core
 rules:

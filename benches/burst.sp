@@ -3,6 +3,7 @@ Readout-burst profile through the whole regulator
 .include ../spice/ldo.sp
 .include supply.inc
 .include rail.inc
+.include started.inc
 XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
 * Keep the time step short through each firing, because at ngspice's default
 * truncation tolerance the step-up run at tt, code 0, read 18 mV more

@@ -11,7 +11,7 @@ XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
 set wr_singlescale
 set wr_vecnames
 save i(Vdd) i(Vforce) i(Vmp) i(Vmn)
-tran 20n 60u
+tran 20n 100u
 let supply_a = -i(Vdd)
 let rail_a = -i(Vforce)
 let mp_a = i(Vmp)

@@ -3,6 +3,7 @@ Window edges from a slow sweep of the rail
 .include ../spice/ldo.sp
 .include supply.inc
 .include rail.inc
+.include started.inc
 Vload load_a 0 0
 XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
 

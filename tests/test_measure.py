@@ -297,7 +297,7 @@ def test_idle_current_adds_both_devices(source, sink):
 
 
 def test_iq_bench_known_answer(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 60e-6, 601)
+    time = np.linspace(0, 100e-6, 1001)
     write_table(tmp_path / "iq.txt", {"time": time, "supply_a": np.full_like(time, 6e-6),
                                       "rail_a": np.full_like(time, 0.5e-6),
                                       "mp_a": np.full_like(time, 1e-9),
@@ -310,8 +310,8 @@ def test_iq_bench_known_answer(tmp_path, monkeypatch, capsys):
 
 
 def test_iq_bench_rejects_a_current_still_moving(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 60e-6, 601)
-    crawl = np.where(time > 45e-6, 13e-6, 6e-6)
+    time = np.linspace(0, 100e-6, 1001)
+    crawl = np.where(time > 85e-6, 13e-6, 6e-6)
     write_table(tmp_path / "iq.txt", {"time": time, "supply_a": crawl,
                                       "rail_a": np.full_like(time, 0.5e-6),
                                       "mp_a": np.zeros_like(time), "mn_a": np.zeros_like(time)})

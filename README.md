@@ -1,6 +1,6 @@
 # snipe-rail
 
-snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-readout rail of an image sensor. It sits beside the rail's buck converter and stays off while the rail is inside a window of ±25 mV around a coded set point (0.40 to 0.70 V in 20 mV steps). When a readout burst pulls the rail below the window, a PMOS sources current from the supply; when the rail rises above it, an NMOS sinks current to ground. Each device has its own linear loop, an OTA whose output current is mirrored to the device at a design ratio of about 1:2400 (source) and 1:2000 (sink). When the rail moves faster than that loop can follow, a feed-forward path fires once: a one-shot kick slews the gate to about 5 mA within 40 ns, and a switched buffer on the same divider tap then adds current in proportion to the rail's error until the buck has caught up. The path releases once the buffer's own current, read by a replica, has fallen to about 0.1 mA at the device. While a path is disarmed or fired, its detector's recent level is held by a follower of the bus, so that the hold never pulls the divider tap. MP sits in a well of its own, switched to the higher of the supply and the rail, so that a rail held up by the buck cannot feed a supply that is still ramping.
+snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-readout rail of an image sensor. It sits beside the rail's buck converter and stays off while the rail is inside a window of ±25 mV around a coded set point (0.40 to 0.70 V in 20 mV steps). When a readout burst pulls the rail below the window, a PMOS sources current from the supply; when the rail rises above it, an NMOS sinks current to ground. Each device has its own linear loop, an OTA whose output current is mirrored to the device at a design ratio of about 1:2400 (source) and 1:2000 (sink). When the rail moves faster than that loop can follow, a feed-forward path fires once: a one-shot kick slews the gate to about 5 mA within 40 ns, and a switched buffer on the same divider tap then adds current in proportion to the rail's error until the buck has caught up. The path releases once the buffer's own current, read by a replica, has fallen to about 0.1 mA at the device, or once the rail is back inside its window comparator's release point, a few mV inside the edge. At that release the side's own loop is switched off for about 80 ns, so that its device stops within tens of ns. Each side is disarmed only while the other side's device carries more than about 20 uA, read by a replica of that device, and a side armed with its bus already past its window comparator's trip fires at once. Every comparator that feeds the logic has hysteresis, and every node that a sequencing decision reads is driven by a gate placed beside its source, so the drawn wiring cannot slow the sequence. While a path is disarmed or fired, its detector's recent level is held by a follower of the bus, so that the hold never pulls the divider tap. MP sits in a well of its own, switched to the higher of the supply and the rail, so that a rail held up by the buck cannot feed a supply that is still ramping.
 
 ```
  out ──┬─────────────────────────────────────────────────────────┬── out
@@ -53,20 +53,32 @@ The plot above is the `burst` bench at tt, code 8, from the run of the table (dr
 
 ## Layout
 
-The core `ldo_core` is drawn by `layout/ldo_core.py` with klayout.db and the kit's PCells, and `make layout` writes `build/layout/ldo_core.gds`. Each subcircuit is its own cell, a stack of device rows with a wiring channel above, between and below them. The input pairs of the error amplifiers, the comparators and the feed-forward buffers are common-centroid with dummies, and the long ones carry well ties between their units. Their load mirrors and the drives' diodes and mirrors are interdigitated, the stacked diode and mirror of each drive as two matched groups. These matched devices are drawn as units, each a share of its netlist device's width and fingers. The error amplifier's output cascode sits in an n-well of its own, because its bulk is its source. MP and MN are one 80-finger and one 40-finger PCell, each with a tie bar along its fingers and source and drain buses of Metal3 to Metal5 over their whole length. The comparators, the latch and one-shot (`ffwd_logic`), the buffer (`ffwd_buf`) and the hold (`ffwd_hold`) of each feed-forward path are placed as their own cells beside the path's remaining devices. The blocks stand in two columns, and their ports meet on Metal4 trunks between the columns. The left column reaches its trunks on Metal3 and the right column on Metal5, so that joints at the same height never touch. The core's ports and the probed nets `fire_src`, `fire_snk`, `gp` and `gn` are labelled on the trunks, and `out`, `vddp` and `vssp` on the output buses.
+The core `ldo_core` is drawn by `layout/ldo_core.py` with klayout.db and the kit's PCells, and `make layout` writes `build/layout/ldo_core.gds`. Each subcircuit is its own cell, a stack of device rows with a wiring channel above, between and below them. The input pairs of the error amplifiers, the comparators and the feed-forward buffers are common-centroid with dummies, and the long ones carry well ties between their units. Their load mirrors and the drives' diodes and mirrors are interdigitated, the stacked diode and mirror of each drive as two matched groups. These matched devices are drawn as units, each a share of its netlist device's width and fingers. The error amplifier's output cascode sits in an n-well of its own, because its bulk is its source. MP and MN are one 80-finger and one 40-finger PCell, each with a tie bar along its fingers and source and drain buses of Metal3 to Metal5 over their whole length. The comparators (two cells, the detector and the window comparator, which differ only in their hysteresis finger), the latch and one-shots (`ffwd_logic`), the buffer (`ffwd_buf`) and the hold (`ffwd_hold`) of each feed-forward path are placed as their own cells beside the path's remaining devices. The replica's buffer and each activity flag's gate sit beside the devices that drive them, so that only gates drive the long wires. The blocks stand in two columns, and their ports meet on Metal4 trunks between the columns. The left column reaches its trunks on Metal3 and the right column on Metal5, so that joints at the same height never touch. The core's ports and the probed nets `fire_src`, `fire_snk`, `gp` and `gn` are labelled on the trunks, and `out`, `vddp` and `vssp` on the output buses.
 
 ![Layout of ldo_core](doc/ldo_core.png)
 
-The sign-off of the regulator still simulates the core's schematic, because the extracted core is too slow for it (see `signoff/pending`). To carry the drawn wiring all the same, `make wiring` extracts the core and writes each schematic net's wiring capacitance, 9.4 pF over 186 nets, as one capacitor to `vss` in `spice/core_wiring.sp`, which the top level and the loop bench include. A coupling capacitor is counted in full on both of its nets. `make check` regenerates the file and fails if it differs from the committed one.
+The sign-off of the regulator still simulates the core's schematic, because the extracted core is too slow for it (see `signoff/pending`). To carry the drawn wiring all the same, `make wiring` extracts the core and writes each schematic net's wiring capacitance, 11.2 pF over 237 nets, as one capacitor to `vss` in `spice/core_wiring.sp`, which the top level and the loop bench include. A coupling capacitor is counted in full on both of its nets. Each capacitor is scaled by the parameter `wiring` (1 in the sign-off, 2 in the doubled-wiring crossing). `make check` regenerates the file and fails if it differs from the committed one.
+
+The nets that the sequence and the gate poles depend on carry this wiring in the drawn core (from `make wiring` on the core as committed):
+
+| Net | Wiring |
+|---|---|
+| `gp`, `gn` | 149.9 fF, 147.5 fF |
+| replica sense nodes (`low_sense`), before their buffers | 3.7 fF each |
+| activity flags' sense nodes, before their gates | 5.4 fF and 5.9 fF |
+| `low` of each path, driven by a buffer | 93.0 fF and 77.3 fF |
+| `src_active`, `snk_active`, driven by gates | 90.5 fF and 74.7 fF |
+| `off_src`, `off_snk`, driven by gates | 127.4 fF and 100.9 fF |
+| window comparator outputs `below`, `above` | 101.4 fF and 88.4 fF |
 
 `make core` runs `signoff run signoff/core.toml`, which checks DRC, LVS and extraction of the core and simulates its idle bench (`benches/core_idle.sp`) on the extracted netlist. `make picture` redraws the picture above.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | 0 errors |
-| LVS | 369 devices and 190 nets match against `spice/core.sp` |
-| Size | 267.3 um by 793.7 um (212,130 um2) |
-| Core idle current, extracted, tt | 6.97 uA from `make core` on the drawn core as committed (own row at most 11.5 uA, the specification's 12 uA less the divider's 0.5 uA budget) |
+| LVS | 484 devices and 241 nets match against `spice/core.sp` |
+| Size | 269.3 um by 838.1 um (225,678 um2) |
+| Core idle current, extracted, tt | 6.98 uA from `make core` on the drawn core as committed (own row at most 11.5 uA, the specification's 12 uA less the divider's 0.5 uA budget) |
 
 ## Running it
 
@@ -90,6 +102,12 @@ Run each block's shortest bench at the three sign-off corners and at the crossin
 
 ```
 make crossings
+```
+
+Run the readout-burst profile at tt with every wiring capacitance of the drawn core doubled (about 9 minutes, outside CI). Its result is in the crossings document under `doc/`:
+
+```
+make wiring_crossing
 ```
 
 Measure the kit's latch-up rule LU.b and its wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) on the drawn core with the project's own script. It fails until `build/layout/ldo_core.gds` exists:
