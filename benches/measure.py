@@ -453,9 +453,14 @@ def bench_step_down(folder):
         emit(f"fires_src_from_{label}", fires["src"])
         emit(f"fires_snk_from_{label}", fires["snk"])
         emit(f"ripple_from_{label}_mv", ripple * 1e3)
+        if label == "hold":
+            emit("fires_from_hold", fires["src"] + fires["snk"])
+            continue
         worst = max(worst, value)
         most = max(most, fires["src"] + fires["snk"])
         roughest = max(roughest, ripple)
+
+    # the specification's row: the worse of the two edges
     emit("overshoot_mv", worst * 1e3)
     emit("fires", most)
     emit("ripple_mv", roughest * 1e3)

@@ -264,7 +264,9 @@ def test_step_down_reports_the_worse_edge(tmp_path, monkeypatch, capsys, dn_fire
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "step_down"]) == 0
     printed = capsys.readouterr().out
-    assert float(printed.split("overshoot_mv = ")[-1].split()[0]) == pytest.approx((max(0.640, hold_peak) - 0.585) * 1e3, abs=0.5)
+    assert float(printed.split("overshoot_mv = ")[-1].split()[0]) == pytest.approx(55, abs=0.5)
+    hold = float(printed.split("overshoot_from_hold_mv = ")[1].split()[0])
+    assert hold == pytest.approx((hold_peak - 0.585) * 1e3, abs=0.5)
     assert f"fires = {max(dn_fires, up_fires)}\n" in printed
 
 
