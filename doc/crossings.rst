@@ -138,3 +138,37 @@ At fast_hot_low_supply the window now lies within 0.8 mV of its targets at
 both codes, because the gate drives no longer leak at 85 C. Earlier, with the
 first cut's drives, Vdown there sat 46.6 and 56.8 mV above target. The divider
 and the control logic meet every row at all six corners.
+
+Doubled wiring
+--------------
+
+The sequence of the feed-forward paths must not depend on the drawn
+wiring. ``make wiring_crossing`` runs the readout-burst profile at tt, code
+8, with every wiring capacitance of the drawn core doubled (the parameter
+``wiring`` at 2 scales every capacitor of ``spice/core_wiring.sp``). It
+takes about 9 minutes and is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring
+     - Excursion outside the window
+     - Overlap of the two devices
+     - Conduction inside the window
+   * - as drawn (11.2 pF)
+     - 89.3 mV
+     - 3.38 uA
+     - 165 ns
+   * - doubled (22.3 pF)
+     - 120.6 mV
+     - 1.44 uA
+     - 241 ns
+
+Both rows come from runs of the schematic netlists at commit b5cab43 (the
+first from ``signoff sim signoff/ldo.toml burst --corner tt``, the second
+from ``make wiring_crossing``). With the wiring doubled the sequence still
+completes every hand-over (overlap and conduction inside the window stay
+within their rows), but the excursion is 120.6 mV against the
+specification's 100 mV, most likely because the comparators' outputs and the
+gate drives slow down with their loads (not separated by a run). This case
+is recorded, not a locked row, and stays listed as unmet.
