@@ -314,15 +314,30 @@ def tail_share(bus_error, temp_c):
     return math.tanh(bus_error / (2 * SLOPE_FACTOR * thermal))
 
 
-def loop_side(folder, side, current_name, temp_c):
-    """Phase margin of one loop after checking its operating point."""
-    operating = read_table(os.path.join(folder, f"{side}_op.txt"))
-    target = column(operating, "iset")[0]
-    device = column(operating, current_name)[0]
-    half = column(operating, "vdd_v")[0] / 2
+def check_device_current(side, device, target):
     if abs(device - target) > LOOP_CURRENT_BAND * target:
         raise MeasureError(f"{side} loop: device at {device * 1e3:.4f} mA, "
                            f"set {target * 1e3:.4f} mA")
+
+
+def loop_margin(side, frequency, loop):
+    """Phase margin and crossover of a loop gain whose low end has the right sign."""
+    low_phase = math.degrees(np.angle(loop[0]))
+    if abs(low_phase) > LOW_PHASE_DEG:
+        raise MeasureError(f"{side} loop: phase {low_phase:.1f} deg at the lowest frequency")
+    try:
+        return phase_margin(frequency, loop)
+    except MeasureError as failure:
+        raise MeasureError(f"{side} loop: {failure}, gain {abs(loop[0]):.3g} "
+                           f"at the lowest frequency")
+
+
+def loop_side(folder, side, current_name, temp_c):
+    """Phase margin of one loop after checking its operating point."""
+    operating = read_table(os.path.join(folder, f"{side}_op.txt"))
+    half = column(operating, "vdd_v")[0] / 2
+    check_device_current(side, column(operating, current_name)[0],
+                         column(operating, "iset")[0])
     if column(operating, "fire_v")[0] > half:
         raise MeasureError(f"{side} loop: feed-forward conducts")
 
@@ -338,11 +353,32 @@ def loop_side(folder, side, current_name, temp_c):
     # loop gain
     table = read_table(os.path.join(folder, f"{side}_ac.txt"))
     loop = column(table, "loop_re") + 1j * column(table, "loop_im")
-    low_phase = math.degrees(np.angle(loop[0]))
-    if abs(low_phase) > LOW_PHASE_DEG:
-        raise MeasureError(f"{side} loop: phase {low_phase:.1f} deg at the lowest frequency")
-    margin, _ = phase_margin(column(table, "frequency"), loop)
+    margin, _ = loop_margin(side, column(table, "frequency"), loop)
     return margin, share, error
+
+
+def buffer_side(folder, side, current_name):
+    """Phase margin of one side with its buffer held on, after checking its operating point.
+
+    The operating point is the one that the AC run solved, read from probe
+    columns of the same table."""
+    table = read_table(os.path.join(folder, f"{side}_ac.txt"))
+    half = column(table, "vdd_v")[0] / 2
+    check_device_current(side, column(table, current_name)[0], column(table, "iset_a")[0])
+    if column(table, "fire_v")[0] < half:
+        raise MeasureError(f"{side} loop: latch output not held high")
+    if column(table, "tail_v")[0] > half:
+        raise MeasureError(f"{side} loop: buffer tail switched off")
+
+    # bus error, positive outside the window
+    error = column(table, "bus_v")[0] - column(table, "vref_v")[0]
+    if side == "src":
+        error = -error
+
+    loop = column(table, "loop_re") + 1j * column(table, "loop_im")
+    margin, crossover = loop_margin(side, column(table, "frequency"), loop)
+    return {"margin": margin, "crossover": crossover, "error": error,
+            "drive": column(table, "drive_v")[0]}
 
 
 def code_steps(edges_by_code):
@@ -486,6 +522,24 @@ def bench_loop(folder):
         emit("pm_deg", margin)
 
 
+def bench_buffer_loop(folder):
+    results, failures = {}, []
+    for side, current_name in (("src", "mp_a"), ("snk", "mn_a")):
+        try:
+            results[side] = buffer_side(folder, side, current_name)
+        except MeasureError as error:
+            failures.append(str(error))
+    if failures:
+        raise MeasureError("; ".join(failures))
+    for side, result in results.items():
+        emit(f"bus_error_{side}_mv", result["error"] * 1e3)
+        emit(f"drive_{side}_mv", result["drive"] * 1e3)
+        emit(f"crossover_{side}_khz", result["crossover"] * 1e-3)
+        emit(f"pm_{side}_deg", result["margin"])
+    for result in results.values():
+        emit("pm_deg", result["margin"])
+
+
 def bench_detect(folder):
     table = read_table(os.path.join(folder, "detect.txt"))
     time = column(table, "time")
@@ -548,6 +602,7 @@ BENCHES = {
     "burst": bench_burst,
     "startup": bench_startup,
     "loop": bench_loop,
+    "buffer_loop": bench_buffer_loop,
     "detect": bench_detect,
 }
 

@@ -447,6 +447,114 @@ def test_loop_bench_fails_without_a_side(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
+# Buffer loops
+
+def two_pole_margin(gain, first, second):
+    """Crossover and phase margin of gain / (1 + jf/first) / (1 + jf/second)."""
+    a = 1 / (first * second) ** 2
+    b = 1 / first ** 2 + 1 / second ** 2
+    c = 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(unity / first) + math.atan(unity / second))
+    return unity, margin
+
+
+def write_buffer_loop(folder, src_current=2e-3, snk_current=2.03e-3, src_fire=1.2,
+                      snk_tail=1e-7, snk_sign=1, src_second=3e6, snk_second=1e6, src_gain=300):
+    frequency = np.logspace(math.log10(200), 8, 232)
+    sides = {"src": (src_gain, src_second, 1, src_current, 0.0, src_fire, 1e-7, 0.2941),
+             "snk": (300, snk_second, snk_sign, 0.0, snk_current, 1.2, snk_tail, 0.3054)}
+    for side, (gain, second, sign, source_a, sink_a, fire, tail, bus) in sides.items():
+        loop = sign * gain / (1 + 1j * frequency / 10e3) / (1 + 1j * frequency / second)
+        count = len(frequency)
+        write_table(folder / f"{side}_ac.txt", {
+            "frequency": frequency, "loop_re": loop.real, "loop_im": loop.imag,
+            "iset_a": np.full(count, 2e-3), "hold_v": np.full(count, 0.37),
+            "vdd_v": np.full(count, 1.2), "mp_a": np.full(count, source_a),
+            "mn_a": np.full(count, sink_a), "fire_v": np.full(count, fire),
+            "tail_v": np.full(count, tail), "drive_v": np.full(count, 0.236),
+            "bus_v": np.full(count, bus), "vref_v": np.full(count, 0.2997)})
+
+
+def run_buffer_loop(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = measure.main(["measure.py", "buffer_loop"])
+    return status, capsys.readouterr()
+
+
+def printed_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return figures
+
+
+@pytest.mark.parametrize("src_second, snk_second", [(3e6, 1e6), (1e6, 3e6)])
+def test_buffer_loop_known_margins(tmp_path, monkeypatch, capsys, src_second, snk_second):
+    write_buffer_loop(tmp_path, src_second=src_second, snk_second=snk_second)
+    status, printed = run_buffer_loop(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    figures = printed_figures(printed.out)
+    src_unity, src_margin = two_pole_margin(300, 10e3, src_second)
+    snk_unity, snk_margin = two_pole_margin(300, 10e3, snk_second)
+    assert figures["pm_deg"] == pytest.approx([src_margin, snk_margin], abs=0.5)
+    assert figures["pm_src_deg"] == pytest.approx([src_margin], abs=0.5)
+    assert figures["pm_snk_deg"] == pytest.approx([snk_margin], abs=0.5)
+    assert figures["crossover_src_khz"][0] == pytest.approx(src_unity / 1e3, rel=0.02)
+    assert figures["crossover_snk_khz"][0] == pytest.approx(snk_unity / 1e3, rel=0.02)
+    assert figures["bus_error_src_mv"] == pytest.approx([5.6], abs=0.01)
+    assert figures["bus_error_snk_mv"] == pytest.approx([5.7], abs=0.01)
+    assert figures["drive_src_mv"] == pytest.approx([236])
+
+
+@pytest.mark.parametrize("settings", [
+    {"src_current": 1.88e-3},
+    {"snk_current": 2.12e-3},
+    {"src_fire": 0.3},
+    {"snk_tail": 1.1},
+    {"snk_sign": -1},
+    {"src_gain": 0.5},
+])
+def test_buffer_loop_fails_without_either_figure(tmp_path, monkeypatch, capsys, settings):
+    write_buffer_loop(tmp_path, **settings)
+    status, printed = run_buffer_loop(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert printed.out == ""
+
+
+def test_buffer_loop_names_both_failing_sides(tmp_path, monkeypatch, capsys):
+    write_buffer_loop(tmp_path, src_current=1e-3, snk_tail=1.2)
+    status, printed = run_buffer_loop(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "src loop: device at 1.0000 mA" in printed.err
+    assert "snk loop: buffer tail switched off" in printed.err
+
+
+def test_buffer_loop_reports_a_loop_that_never_reaches_unity(tmp_path, monkeypatch, capsys):
+    write_buffer_loop(tmp_path, src_gain=0.33)
+    status, printed = run_buffer_loop(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "src loop: loop gain never crosses unity, gain 0.33" in printed.err
+
+
+@pytest.mark.parametrize("change", ["no_table", "no_probe", "garbled"])
+def test_buffer_loop_fails_on_bad_input(tmp_path, monkeypatch, capsys, change):
+    write_buffer_loop(tmp_path)
+    path = tmp_path / "snk_ac.txt"
+    if change == "no_table":
+        os.remove(path)
+    if change == "no_probe":
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(line.rsplit(None, 1)[0] for line in lines) + "\n")
+    if change == "garbled":
+        with open(path, "a") as handle:
+            handle.write("1e8 0.5 nan 2e-3 0.37 1.2 0 2e-3 1.2 1e-7 0.236 0.3054 0.2997\n")
+    status, printed = run_buffer_loop(tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert printed.out == ""
+
+
 # Codes
 
 def test_code_steps_known_answer():
