@@ -21,7 +21,7 @@ set wr_vecnames
 
 * measure both edges
 set table = edges
-set edge_reach = 56
+set edge_reach = 29
 .include edges.inc
 
 * start on the source edge with a standing draw of 10 uA, and run the profile

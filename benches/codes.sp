@@ -10,7 +10,7 @@ XDUT vdd vddp 0 vssp out vref en code0 code1 code2 code3 ldo
 .control
 set wr_singlescale
 set wr_vecnames
-set edge_reach = 56
+set edge_reach = 29
 
 * Rebuild the circuit for each code, so that every sweep starts from its own
 * operating point instead of the previous code's.

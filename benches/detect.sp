@@ -15,9 +15,9 @@ set wr_vecnames
 
 * Step the forced rail 60 mV down at 2 us and back at 5 us, then 60 mV up at
 * 10 us. Vsw maps to the rail offset through Boffset's piecewise line, so each
-* ramp takes the breakpoints at -2, -72 and -75 (-10, -45 and -60 mV) at the
+* ramp takes the breakpoints at -2, -37 and -40 (-10, -45 and -60 mV) at the
 * times that keep the rail's own ramp straight over 100 ns.
-alter @Vsw[pwl] = [ 0 0 2u 0 2.0167u -2 2.075u -72 2.1u -75 5u -75 5.025u -72 5.0833u -2 5.1u 0 10u 0 10.0167u 2 10.075u 72 10.1u 75 ]
+alter @Vsw[pwl] = [ 0 0 2u 0 2.0167u -2 2.075u -37 2.1u -40 5u -40 5.025u -37 5.0833u -2 5.1u 0 10u 0 10.0167u 2 10.075u 37 10.1u 40 ]
 save v(out) v(vdd) v(xdut.release) v(xdut.xcore.fire_src) v(xdut.xcore.fire_snk)
 * Limit the step to 10 ns. While the forced rail sits still the step grows
 * to 35 ns or more, and at slow_cold a latch or timer snap that flips within

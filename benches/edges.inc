@@ -1,7 +1,7 @@
 * Window edges from each device's own current, written to {$table}.txt
 
-* The deck sets edge_reach, the last grid point of each half: 83 (100 mV)
-* where the vref comparators' trips are wanted too, 56 (37 mV) where only the
+* The deck sets edge_reach, the last grid point of each half: 48 (100 mV)
+* where the vref comparators' trips are wanted too, 29 (37 mV) where only the
 * edges are. Beyond its trip a path's latch can hold its fired DC state, and
 * the sweep failed there at fast_hot, code 15.
 

@@ -21,7 +21,7 @@ set wr_vecnames
 
 * measure both edges
 set table = edges
-set edge_reach = 56
+set edge_reach = 29
 .include edges.inc
 set sink_edge = $&sw_up
 set source_edge = $&sw_dn

@@ -21,7 +21,7 @@ set wr_vecnames
 
 * measure both edges
 set table = edges
-set edge_reach = 56
+set edge_reach = 29
 .include edges.inc
 
 * start on the source edge, where the buck falls 10 uA short of the load

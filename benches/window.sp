@@ -13,7 +13,7 @@ set wr_vecnames
 
 * sweep both edges and both vref comparators
 set table = edges
-set edge_reach = 83
+set edge_reach = 48
 .include edges.inc
 
 * hold the rail at the set point and watch both detectors once armed

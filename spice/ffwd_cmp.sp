@@ -1,7 +1,8 @@
 * Feed-forward comparator
 
 * The output is high while g2 sits below g1 by more than the offset that the
-* finger ratio n1:n2 sets (about 10 mV for 4:3 in weak inversion at 27 C).
+* finger ratio n1:n2 sets (about 12 mV for 4:3 at 27 C, with a sigma of
+* 2.1 to 2.5 mV from mismatch).
 * While the output is high a finger of width nh joins the g2 side,
 * so the output falls only once g2 is back within the offset of n1:(n2+nh).
 * That hysteresis keeps the gain stage from resting between the rails.
@@ -10,7 +11,7 @@
 * tail, two bias units
 XMT tail vbp vdd vdd sg13_lv_pmos w=2u l=2u
 
-* input pair, 2 um2 fingers, 1.2 mV offset sigma for 4:3
+* input pair, 2 um2 fingers
 XM1 d1 g1 tail vdd sg13_lv_pmos w={2e-6*n1} l=1u ng={n1}
 XM2 raw g2 tail vdd sg13_lv_pmos w={2e-6*n2} l=1u ng={n2}
 

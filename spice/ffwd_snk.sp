@@ -12,7 +12,7 @@ XH vdd vss fb vbp slow arm fire ffwd_hold
 * rise detector, bus 10 mV above its recent level
 XCA vdd vss fb slow vbp rise ffwd_cmp n1=4 n2=3 nh=0.4
 
-* window comparator, bus 10 mV above vref, back inside 4 mV below it
+* window comparator, bus 11 to 14 mV above vref, back inside 1 to 2 mV below it
 XCB vdd vss fb vref vbp above ffwd_cmp n1=4 n2=3 nh=1.5
 
 * latch, kick, release and switch-off

@@ -12,7 +12,7 @@ XH vdd vss fb vbp slow arm fire ffwd_hold
 * fall detector, bus 10 mV below its recent level
 XCA vdd vss slow fb vbp fall ffwd_cmp n1=4 n2=3 nh=0.4
 
-* window comparator, bus 10 mV below vref, back inside 4 mV above it
+* window comparator, bus 11 to 14 mV below vref, back inside 1 to 2 mV above it
 XCB vdd vss vref fb vbp below ffwd_cmp n1=4 n2=3 nh=1.5
 
 * latch, kick, release and switch-off
