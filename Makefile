@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIG := signoff/ldo.toml
 CROSSINGS := crossings/crossings.toml
-BENCHES := iq window codes step_up step_down loop burst startup detect
+BENCHES := iq window codes step_up step_down loop burst startup detect hysteresis
 PYTHON ?= python3
 
 .PHONY: all netlists layout picture wiring core check unit signoff pending blocks crossings rules demo $(BENCHES)

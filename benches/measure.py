@@ -31,6 +31,8 @@ DETECT_FALL_S = 2e-6      # rail steps of the detect deck
 DETECT_RISE_S = 10e-6
 DETECT_STEP_V = 40e-3     # least rail move that counts as the deck's step
 DETECT_PROMPT_S = 500e-9  # an expected firing later than this is late
+FIT_SPAN_S = 10e-6        # the bus is read from a line over this span before a switching
+FIT_GUARD_S = 1e-6        # ending this long before it
 
 
 class MeasureError(Exception):
@@ -176,6 +178,39 @@ def static_fires(table):
         raise MeasureError("the paths did not stay armed")
     return sum(int(np.any(column(table, name)[armed] > half)) for name in ("fall_v", "rise_v"))
 
+
+
+# Comparator hysteresis
+
+def switching_points(time, offset, logic, half, outward):
+    """Distances of the bus beyond vref where a comparator trips and where it releases.
+
+    offset is the bus less vref, and outward is +1 for a comparator that
+    trips with its bus above vref and -1 for one that trips below it. The
+    comparator must start low and switch exactly once each way."""
+    high = logic > half
+    rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
+    falls = np.nonzero(high[:-1] & ~high[1:])[0] + 1
+    if high[0]:
+        raise MeasureError("high at the start of the triangle")
+    if len(rises) == 0:
+        raise MeasureError("never trips")
+    if len(falls) == 0:
+        raise MeasureError("never releases")
+    if len(rises) > 1 or len(falls) > 1:
+        raise MeasureError(f"switches {len(rises)} times up and {len(falls)} times down")
+
+    # Read the bus from a line fitted just ahead of each switching, because
+    # the comparator's own kickback moves the bus and vref as it switches.
+    def beyond(index):
+        moment = interpolate(time[index - 1], time[index], logic[index - 1], logic[index], half)
+        ahead = (time >= moment - FIT_SPAN_S) & (time <= moment - FIT_GUARD_S)
+        if np.count_nonzero(ahead) < 3:
+            raise MeasureError(f"too few points ahead of the switching at {moment * 1e6:.2f} us")
+        slope, value = np.polyfit(time[ahead] - moment, offset[ahead], 1)
+        return outward * value
+
+    return beyond(rises[0]), beyond(falls[0])
 
 # Transients
 
@@ -539,6 +574,28 @@ def bench_detect(folder):
     emit("wrong_fires", wrong)
 
 
+def bench_hysteresis(folder):
+    table = read_table(os.path.join(folder, "hysteresis.txt"))
+    time = column(table, "time")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not ascend")
+    half = np.mean(column(table, "vdd_v")) / 2
+    if np.any(column(table, "bias_ok_v") < half):
+        raise MeasureError("bias_ok is low during the triangle")
+    vref = column(table, "vref_v")
+    points = {}
+    for name, bus, outward in (("below", "bus_dn_v", -1), ("above", "bus_up_v", 1)):
+        try:
+            points[name] = switching_points(time, column(table, bus) - vref,
+                                            column(table, f"{name}_v"), half, outward)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}")
+    for name, (trip, release) in points.items():
+        emit(f"{name}_trip_mv", trip * 1e3)
+        emit(f"{name}_release_mv", release * 1e3)
+        emit(f"{name}_hysteresis_mv", (trip - release) * 1e3)
+
+
 BENCHES = {
     "iq": bench_iq,
     "window": bench_window,
@@ -549,6 +606,7 @@ BENCHES = {
     "startup": bench_startup,
     "loop": bench_loop,
     "detect": bench_detect,
+    "hysteresis": bench_hysteresis,
 }
 
 

@@ -179,6 +179,120 @@ def test_window_bench_fails_without_its_static_run(tmp_path, monkeypatch, capsys
     assert capsys.readouterr().out == ""
 
 
+
+# Comparator hysteresis
+
+def comparator(beyond, trip, release, vdd):
+    """Output of a hysteretic comparator given its bus's distance beyond vref."""
+    state, logic = False, []
+    for distance in beyond:
+        state = distance >= trip if not state else distance > release
+        logic.append(vdd if state else 0.0)
+    return np.array(logic)
+
+
+def hysteresis_run(below=(10.4e-3, -3.1e-3), above=(9.2e-3, -2.6e-3), vdd=1.2):
+    """The hysteresis deck's two triangles, each comparator switching at the
+    given trip and release distances beyond vref."""
+    time = np.linspace(100e-6, 900e-6, 3201)
+    vref = np.full_like(time, 0.2997)
+    dn = vref + np.interp(time, [100e-6, 300e-6, 500e-6], [15e-3, -20e-3, 15e-3])
+    up = vref + np.interp(time, [500e-6, 700e-6, 900e-6], [-15e-3, 20e-3, -15e-3])
+    return {"time": time, "vdd_v": np.full_like(time, vdd), "bias_ok_v": np.full_like(time, vdd),
+            "vref_v": vref, "bus_dn_v": dn, "bus_up_v": up,
+            "below_v": comparator(vref - dn, *below, vdd),
+            "above_v": comparator(up - vref, *above, vdd)}
+
+
+def hysteresis_figures(folder, monkeypatch, capsys, run):
+    write_table(folder / "hysteresis.txt", run)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert measure.main(["measure.py", "hysteresis"]) == 0
+    printed = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines()}
+
+
+def test_hysteresis_known_answer(tmp_path, monkeypatch, capsys):
+    figures = hysteresis_figures(tmp_path, monkeypatch, capsys, hysteresis_run())
+    assert figures["below_trip_mv"] == pytest.approx(10.4, abs=0.05)
+    assert figures["below_release_mv"] == pytest.approx(-3.1, abs=0.05)
+    assert figures["below_hysteresis_mv"] == pytest.approx(13.5, abs=0.05)
+    assert figures["above_trip_mv"] == pytest.approx(9.2, abs=0.05)
+    assert figures["above_release_mv"] == pytest.approx(-2.6, abs=0.05)
+    assert figures["above_hysteresis_mv"] == pytest.approx(11.8, abs=0.05)
+
+
+@pytest.mark.parametrize("below, above", [((12e-3, 5e-3), (9e-3, -6e-3)),
+                                          ((9e-3, -6e-3), (12e-3, 5e-3))])
+def test_hysteresis_keeps_each_side_apart(tmp_path, monkeypatch, capsys, below, above):
+    figures = hysteresis_figures(tmp_path, monkeypatch, capsys, hysteresis_run(below, above))
+    assert figures["below_hysteresis_mv"] == pytest.approx((below[0] - below[1]) * 1e3, abs=0.05)
+    assert figures["above_hysteresis_mv"] == pytest.approx((above[0] - above[1]) * 1e3, abs=0.05)
+
+
+def test_hysteresis_ignores_the_kickback_at_each_switching(tmp_path, monkeypatch, capsys):
+    run = hysteresis_run()
+    for logic, bus in (("below_v", "bus_dn_v"), ("above_v", "bus_up_v")):
+        switching = np.nonzero(np.diff(run[logic]) != 0)[0]
+        for index in switching:
+            run[bus][index - 1:index + 3] += 3e-3
+    figures = hysteresis_figures(tmp_path, monkeypatch, capsys, run)
+    assert figures["below_hysteresis_mv"] == pytest.approx(13.5, abs=0.05)
+    assert figures["above_hysteresis_mv"] == pytest.approx(11.8, abs=0.05)
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+@pytest.mark.parametrize("change, message", [
+    ("never_trips", "never trips"),
+    ("never_releases", "never releases"),
+    ("chatters", "switches 2 times up and 2 times down"),
+    ("starts_high", "high at the start"),
+    ("switches_at_the_start", "too few points ahead"),
+])
+def test_hysteresis_rejects_a_bad_comparator(tmp_path, monkeypatch, capsys, side, change, message):
+    good = (10e-3, -3e-3)
+    bad = {"never_trips": (25e-3, -3e-3), "never_releases": (10e-3, -20e-3)}.get(change, good)
+    run = hysteresis_run(**{side: bad})
+    logic = run[f"{side}_v"]
+    if change == "chatters":
+        first = np.argmax(logic > 0)
+        logic[first + 2] = 0.0
+    if change == "starts_high":
+        logic[0] = 1.2
+    if change == "switches_at_the_start":
+        logic[:] = 0.0
+        logic[2:1600] = 1.2
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_table(tmp_path / "hysteresis.txt", run)
+    assert measure.main(["measure.py", "hysteresis"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert f"{side}: {message}" in printed.err
+
+
+@pytest.mark.parametrize("change", ["no_table", "no_sink_column", "garbled", "nan",
+                                    "bias_not_started", "time_backward"])
+def test_hysteresis_bench_fails_on_bad_input(tmp_path, monkeypatch, capsys, change):
+    run = hysteresis_run()
+    if change == "no_sink_column":
+        del run["above_v"]
+    if change == "bias_not_started":
+        run["bias_ok_v"][:40] = 0.0
+    if change == "time_backward":
+        run["time"][1000], run["time"][1001] = run["time"][1001], run["time"][1000]
+    if change != "no_table":
+        write_table(tmp_path / "hysteresis.txt", run)
+    if change == "garbled":
+        with open(tmp_path / "hysteresis.txt", "a") as handle:
+            handle.write("9.0e-04 1.2 1.2 0.2997 0.31 0.28 0 ??\n")
+    if change == "nan":
+        with open(tmp_path / "hysteresis.txt", "a") as handle:
+            handle.write("9.0e-04 1.2 1.2 0.2997 0.31 0.28 nan 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "hysteresis"]) == 1
+    assert capsys.readouterr().out == ""
+
+
 # Firings and hold ripple
 
 def test_rising_edges_counts_each_firing():
