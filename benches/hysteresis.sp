@@ -6,8 +6,11 @@ Window comparator hysteresis from a slow triangle on each bus
 * ramp the supply, enable the bias once it is up
 VDD vdd 0 pwl(0 0 10u {vdd})
 VSS vss 0 0
-VEN en_src 0 pwl(0 0 20u 0 20.001u {vdd})
-REN en_src en_core 1k
+
+* Drive the enable straight from its source. Fed through 1 kohm, en_core
+* was a picosecond node, and the kicks on it stopped the transient at a
+* comparator's switching at fast_hot.
+VEN en_core 0 pwl(0 0 20u 0 20.001u {vdd})
 
 * reference through its source impedance
 VREF vref_src 0 0.3

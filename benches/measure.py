@@ -31,6 +31,8 @@ DETECT_FALL_S = 2e-6      # rail steps of the detect deck
 DETECT_RISE_S = 10e-6
 DETECT_STEP_V = 40e-3     # least rail move that counts as the deck's step
 DETECT_PROMPT_S = 500e-9  # an expected firing later than this is late
+LOGIC_LOW = 0.3           # logic levels, fractions of the supply
+LOGIC_HIGH = 0.7
 FIT_SPAN_S = 10e-6        # the bus is read from a line over this span before a switching
 FIT_GUARD_S = 1e-6        # ending this long before it
 
@@ -182,17 +184,29 @@ def static_fires(table):
 
 # Comparator hysteresis
 
-def switching_points(time, offset, logic, half, outward):
+def logic_edges(logic, vdd):
+    """Indices at which a logic signal has risen past 70 and fallen past 30
+    percent of the supply, each after it was last at the other level."""
+    rises, falls, high = [], [], False
+    for index, value in enumerate(logic):
+        if not high and value > LOGIC_HIGH * vdd:
+            rises.append(index)
+            high = True
+        elif high and value < LOGIC_LOW * vdd:
+            falls.append(index)
+            high = False
+    return rises, falls
+
+
+def switching_points(time, offset, logic, vdd, outward):
     """Distances of the bus beyond vref where a comparator trips and where it releases.
 
     offset is the bus less vref, and outward is +1 for a comparator that
     trips with its bus above vref and -1 for one that trips below it. The
     comparator must start low and switch exactly once each way."""
-    high = logic > half
-    rises = np.nonzero(~high[:-1] & high[1:])[0] + 1
-    falls = np.nonzero(high[:-1] & ~high[1:])[0] + 1
-    if high[0]:
-        raise MeasureError("high at the start of the triangle")
+    if logic[0] >= LOGIC_LOW * vdd:
+        raise MeasureError("not low at the start of the triangle")
+    rises, falls = logic_edges(logic, vdd)
     if len(rises) == 0:
         raise MeasureError("never trips")
     if len(falls) == 0:
@@ -202,7 +216,10 @@ def switching_points(time, offset, logic, half, outward):
 
     # Read the bus from a line fitted just ahead of each switching, because
     # the comparator's own kickback moves the bus and vref as it switches.
-    def beyond(index):
+    def beyond(index, rising):
+        half = vdd / 2
+        while index > 0 and (logic[index - 1] > half) == rising:
+            index -= 1
         moment = interpolate(time[index - 1], time[index], logic[index - 1], logic[index], half)
         ahead = (time >= moment - FIT_SPAN_S) & (time <= moment - FIT_GUARD_S)
         if np.count_nonzero(ahead) < 3:
@@ -210,7 +227,7 @@ def switching_points(time, offset, logic, half, outward):
         slope, value = np.polyfit(time[ahead] - moment, offset[ahead], 1)
         return outward * value
 
-    return beyond(rises[0]), beyond(falls[0])
+    return beyond(rises[0], True), beyond(falls[0], False)
 
 # Transients
 
@@ -579,15 +596,15 @@ def bench_hysteresis(folder):
     time = column(table, "time")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not ascend")
-    half = np.mean(column(table, "vdd_v")) / 2
-    if np.any(column(table, "bias_ok_v") < half):
+    vdd = np.mean(column(table, "vdd_v"))
+    if np.any(column(table, "bias_ok_v") < vdd / 2):
         raise MeasureError("bias_ok is low during the triangle")
     vref = column(table, "vref_v")
     points = {}
     for name, bus, outward in (("below", "bus_dn_v", -1), ("above", "bus_up_v", 1)):
         try:
             points[name] = switching_points(time, column(table, bus) - vref,
-                                            column(table, f"{name}_v"), half, outward)
+                                            column(table, f"{name}_v"), vdd, outward)
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}")
     for name, (trip, release) in points.items():

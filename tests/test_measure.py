@@ -241,12 +241,22 @@ def test_hysteresis_ignores_the_kickback_at_each_switching(tmp_path, monkeypatch
     assert figures["above_hysteresis_mv"] == pytest.approx(11.8, abs=0.05)
 
 
+def test_hysteresis_counts_a_wiggle_between_the_logic_levels_once(tmp_path, monkeypatch, capsys):
+    run = hysteresis_run()
+    for name in ("below_v", "above_v"):
+        first = np.argmax(run[name] > 0)
+        run[name][first - 1:first + 4] = [0.50, 0.66, 0.45, 0.62, 1.2]
+    figures = hysteresis_figures(tmp_path, monkeypatch, capsys, run)
+    assert figures["below_hysteresis_mv"] == pytest.approx(13.5, abs=0.2)
+    assert figures["above_hysteresis_mv"] == pytest.approx(11.8, abs=0.2)
+
+
 @pytest.mark.parametrize("side", ["below", "above"])
 @pytest.mark.parametrize("change, message", [
     ("never_trips", "never trips"),
     ("never_releases", "never releases"),
     ("chatters", "switches 2 times up and 2 times down"),
-    ("starts_high", "high at the start"),
+    ("starts_high", "not low at the start"),
     ("switches_at_the_start", "too few points ahead"),
 ])
 def test_hysteresis_rejects_a_bad_comparator(tmp_path, monkeypatch, capsys, side, change, message):
