@@ -1,5 +1,5 @@
 Window comparator hysteresis from a slow triangle on each bus
-.param tstart=100u tramp=200u inside=15m outside=20m
+.param tstart=100u tramp=200u inside=15m outside=25m
 .include ../spice/ldo.sp
 .options method=gear maxord=2 trtol=1
 
@@ -30,6 +30,10 @@ XCVP vref vss cap_cmim w=26u l=26u
 XRVF vref vref_f vss rhigh w=0.5u l=68u
 XCVF vref_f vss cap_cmim w=20u l=20u
 
+* Each triangle runs from 15 mV inside vref to 25 mV outside and back. The
+* trip's mismatch sigma is about 2.5 mV on a mean near 12 mV, so 20 mV
+* outside would leave some samples that never trip.
+
 * Drive each bus as the divider does, through 300 kohm (the tap's 0.2 to
 * 0.34 Mohm) with the 1 pF speed-up capacitor and the bus wiring. The
 * capacitor goes to vss, because the rail's 10 nF holds its far plate.
@@ -54,10 +58,11 @@ XCLA above vss cparasitic c=5f
 
 * Run the source side's triangle first, then the sink side's. Each
 * comparator kicks vref_f as it switches, so the other must not be near its
-* own trip at the time. Store only the triangles. Keep the step at 1 us or
-* less, because the measurement fits the bus over the 10 us before each
-* switching.
-.tran 1u {tstart+4*tramp} {tstart}
+* own trip at the time. Store only the triangles.
+* Limit the step to 0.25 us. With 1 us steps, or with the default trtol,
+* some mismatch samples stopped at a comparator's switching on a time step
+* too small.
+.tran 0.25u {tstart+4*tramp} {tstart}
 
 .control
 set wr_singlescale
