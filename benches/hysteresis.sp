@@ -1,6 +1,12 @@
 Window comparator hysteresis from a slow triangle on each bus
 .param tstart=100u tramp=100u inside=15m outside=25m
 .include ../spice/ldo.sp
+
+* Integrate with backward Euler at trtol 1, in steps of 0.25 us at most.
+* With second-order gear, 5 of 90 mismatch samples at the three corners
+* stopped on a time step too small as a comparator switched, and backward
+* Euler at the default trtol stopped in 7. This setting stopped in none, and
+* its figures were within 0.07 mV of gear's.
 .options method=gear maxord=1 trtol=1
 
 * ramp the supply, enable the bias once it is up
@@ -30,15 +36,14 @@ XCVP vref vss cap_cmim w=26u l=26u
 XRVF vref vref_f vss rhigh w=0.5u l=68u
 XCVF vref_f vss cap_cmim w=20u l=20u
 
-* Each triangle runs from 15 mV inside vref to 25 mV outside and back. The
-* trip's mismatch sigma is about 2.5 mV on a mean near 12 mV, so 20 mV
-* outside would leave some samples that never trip.
-
 * Drive each bus as the divider does, through 300 kohm (the tap's 0.2 to
 * 0.34 Mohm) with the 1 pF speed-up capacitor and the bus wiring. The
 * capacitor goes to vss, because the rail's 10 nF holds its far plate.
 * Without it the comparator's own kickback moved the bus by 3 mV as it
 * tripped, and the output chattered.
+* Each triangle runs from 15 mV inside vref to 25 mV outside and back. The
+* trip's mismatch sigma is about 2.5 mV on a mean near 12 mV, so 20 mV
+* outside would leave some samples that never trip.
 VDN dn_src 0 pwl(0 {0.3+inside} {tstart} {0.3+inside} {tstart+tramp} {0.3-outside}
 + {tstart+2*tramp} {0.3+inside})
 RDN dn_src fb_dn 300k
@@ -59,11 +64,6 @@ XCLA above vss cparasitic c=5f
 * Run the source side's triangle first, then the sink side's. Each
 * comparator kicks vref_f as it switches, so the other must not be near its
 * own trip at the time. Store only the triangles.
-* Integrate with backward Euler at trtol 1 and steps of 0.25 us at most.
-* With second-order gear, 5 of 90 mismatch samples at the three corners
-* stopped on a time step too small as a comparator switched, and backward
-* Euler at the default trtol stopped in 7. This setting stopped in none, and
-* its figures were within 0.07 mV of gear's.
 .tran 0.25u {tstart+4*tramp} {tstart}
 
 .control
