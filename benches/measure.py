@@ -181,7 +181,6 @@ def static_fires(table):
     return sum(int(np.any(column(table, name)[armed] > half)) for name in ("fall_v", "rise_v"))
 
 
-
 # Comparator hysteresis
 
 def logic_edges(logic, vdd):
@@ -224,10 +223,11 @@ def switching_points(time, offset, logic, vdd, outward):
         ahead = (time >= moment - FIT_SPAN_S) & (time <= moment - FIT_GUARD_S)
         if np.count_nonzero(ahead) < 3:
             raise MeasureError(f"too few points ahead of the switching at {moment * 1e6:.2f} us")
-        slope, value = np.polyfit(time[ahead] - moment, offset[ahead], 1)
+        _, value = np.polyfit(time[ahead] - moment, offset[ahead], 1)
         return outward * value
 
     return beyond(rises[0], True), beyond(falls[0], False)
+
 
 # Transients
 

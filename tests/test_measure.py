@@ -179,7 +179,6 @@ def test_window_bench_fails_without_its_static_run(tmp_path, monkeypatch, capsys
     assert capsys.readouterr().out == ""
 
 
-
 # Comparator hysteresis
 
 def comparator(beyond, trip, release, vdd):
@@ -194,10 +193,10 @@ def comparator(beyond, trip, release, vdd):
 def hysteresis_run(below=(10.4e-3, -3.1e-3), above=(9.2e-3, -2.6e-3), vdd=1.2):
     """The hysteresis deck's two triangles, each comparator switching at the
     given trip and release distances beyond vref."""
-    time = np.linspace(100e-6, 900e-6, 3201)
+    time = np.linspace(100e-6, 500e-6, 4001)
     vref = np.full_like(time, 0.2997)
-    dn = vref + np.interp(time, [100e-6, 300e-6, 500e-6], [15e-3, -20e-3, 15e-3])
-    up = vref + np.interp(time, [500e-6, 700e-6, 900e-6], [-15e-3, 20e-3, -15e-3])
+    dn = vref + np.interp(time, [100e-6, 200e-6, 300e-6], [15e-3, -25e-3, 15e-3])
+    up = vref + np.interp(time, [300e-6, 400e-6, 500e-6], [-15e-3, 25e-3, -15e-3])
     return {"time": time, "vdd_v": np.full_like(time, vdd), "bias_ok_v": np.full_like(time, vdd),
             "vref_v": vref, "bus_dn_v": dn, "bus_up_v": up,
             "below_v": comparator(vref - dn, *below, vdd),
@@ -233,12 +232,14 @@ def test_hysteresis_keeps_each_side_apart(tmp_path, monkeypatch, capsys, below, 
 def test_hysteresis_ignores_the_kickback_at_each_switching(tmp_path, monkeypatch, capsys):
     run = hysteresis_run()
     for logic, bus in (("below_v", "bus_dn_v"), ("above_v", "bus_up_v")):
-        switching = np.nonzero(np.diff(run[logic]) != 0)[0]
-        for index in switching:
-            run[bus][index - 1:index + 3] += 3e-3
+        for index in np.nonzero(np.diff(run[logic]) != 0)[0]:
+            near = np.abs(run["time"] - run["time"][index]) < 0.5e-6
+            run[bus][near] += 3e-3
     figures = hysteresis_figures(tmp_path, monkeypatch, capsys, run)
-    assert figures["below_hysteresis_mv"] == pytest.approx(13.5, abs=0.05)
-    assert figures["above_hysteresis_mv"] == pytest.approx(11.8, abs=0.05)
+    assert figures["below_trip_mv"] == pytest.approx(10.4, abs=0.05)
+    assert figures["below_release_mv"] == pytest.approx(-3.1, abs=0.05)
+    assert figures["above_trip_mv"] == pytest.approx(9.2, abs=0.05)
+    assert figures["above_release_mv"] == pytest.approx(-2.6, abs=0.05)
 
 
 def test_hysteresis_counts_a_wiggle_between_the_logic_levels_once(tmp_path, monkeypatch, capsys):
@@ -261,7 +262,7 @@ def test_hysteresis_counts_a_wiggle_between_the_logic_levels_once(tmp_path, monk
 ])
 def test_hysteresis_rejects_a_bad_comparator(tmp_path, monkeypatch, capsys, side, change, message):
     good = (10e-3, -3e-3)
-    bad = {"never_trips": (25e-3, -3e-3), "never_releases": (10e-3, -20e-3)}.get(change, good)
+    bad = {"never_trips": (30e-3, -3e-3), "never_releases": (10e-3, -20e-3)}.get(change, good)
     run = hysteresis_run(**{side: bad})
     logic = run[f"{side}_v"]
     if change == "chatters":
@@ -294,10 +295,10 @@ def test_hysteresis_bench_fails_on_bad_input(tmp_path, monkeypatch, capsys, chan
         write_table(tmp_path / "hysteresis.txt", run)
     if change == "garbled":
         with open(tmp_path / "hysteresis.txt", "a") as handle:
-            handle.write("9.0e-04 1.2 1.2 0.2997 0.31 0.28 0 ??\n")
+            handle.write("5.1e-04 1.2 1.2 0.2997 0.31 0.28 0 ??\n")
     if change == "nan":
         with open(tmp_path / "hysteresis.txt", "a") as handle:
-            handle.write("9.0e-04 1.2 1.2 0.2997 0.31 0.28 nan 0\n")
+            handle.write("5.1e-04 1.2 1.2 0.2997 0.31 0.28 nan 0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "hysteresis"]) == 1
     assert capsys.readouterr().out == ""
