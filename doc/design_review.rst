@@ -550,7 +550,11 @@ drawn core's wiring on their nets, named by bench, corner and code.
        node), each activity flag is a 1:20 replica of its device against
        1 uA with its gate beside it (5 to 6 fF), and the window
        comparator's inside state resets the latch.
-     - RESULT_G1
+     - Burst bench, code 8, on the circuits of commit b5cab43: 89.3 mV at
+       tt, 91.3 mV at slow_cold and 90.4 mV at fast_hot, overlap 3.4, 1.9
+       and 5.0 uA, conduction inside the window 165, 880 and 127 ns. Met
+       but for conduction inside the window at slow_cold (pending, first
+       attempt, see the design failures).
    * - G2
      - Same run: the sink path, armed with the rail 230 mV above Vset, never
        fires, because its recent level followed the bus while disarmed.
@@ -584,7 +588,11 @@ drawn core's wiring on their nets, named by bench, corner and code.
        steered so that no node floats, and the node shunt is 10 pS. DC
        sweeps still have no node damping, so a sweep can still fail at a
        point where a latch changes state.
-     - RESULT_G8
+     - Clean-clone CI run of commit f17cd73: 32 of 179 window runs, 5 of
+       24 loop points and the step-down run at tt, code 15, still give no
+       value (mostly points where a flag or latch changes state inside a
+       sweep, which then falls back to gmin stepping). Open, in the pending
+       list.
    * - G9
      - Idle bench on the extracted core, tt, code 0: a detector crawls from
        1.2 V to 0 V over 9 us while its recent level settles and holds an
@@ -592,7 +600,14 @@ drawn core's wiring on their nets, named by bench, corner and code.
      - serious
      - Every feed-forward comparator has hysteresis, so its gain stage
        snaps, and its pull-up draws nothing in the idle state.
-     - RESULT_G9
+     - Idle bench at tt (CI run of commit f17cd73): 7.30 uA at code 0 and
+       7.51 uA at code 15, judged from 80 to 100 us once its two halves
+       agree within 2 percent, with the supply current printed every
+       10 us. At code 0 the sink's rise detector stays high for about
+       45 us after enable, while the recent level catches up with a bus
+       that was still settling at release (K3), and falls once at about
+       50 us. The core configuration's idle bench on the extracted core
+       reads 6.98 uA.
    * - H1
      - A rule that fires an armed path whenever its bus is past the window
        comparator's trip re-fires it at each release at slow_cold for parts
@@ -601,7 +616,10 @@ drawn core's wiring on their nets, named by bench, corner and code.
      - The level fires a path only in the 0.1 us after arming. Each window
        comparator has hysteresis from a steered finger, about 13 mV at the
        bus.
-     - RESULT_H1
+     - Hysteresis block bench, 30 samples: trip less release at 3 sigma
+       12.2 and 12.4 mV at tt, 10.3 and 10.5 mV at slow_cold, 14.5 and
+       14.6 mV at fast_hot (rows below_hysteresis and above_hysteresis,
+       at least 6 mV, met).
    * - H2
      - The buffer loop is shown only at 2, 5 and 10 mA, while the path
        stays fired down to 0.1 mA, where the diode and gate poles leave 0
@@ -609,7 +627,10 @@ drawn core's wiring on their nets, named by bench, corner and code.
      - serious
      - Not mended in the circuit (the buffer's tail is fixed). The buffer
        loop's stability is now an own row at 0.1, 0.3, 2, 5 and 10 mA.
-     - RESULT_H2
+     - Buffer loop bench (circuits of commit 3eab31b): 15 to 45 degrees at
+       0.1 and 0.3 mA at 17 of 58 points, 61 degrees or more at 2 mA and
+       above, no figure at slow_cold, code 15, 10 mA. Row
+       buffer_phase_margin unmet, first attempt, pending.
    * - H3
      - slow_cold, code 15, 5 to 0 mA from a source hold still carrying
        current: only MP's slow nodes turn it off, and the sink arms late.
@@ -617,7 +638,11 @@ drawn core's wiring on their nets, named by bench, corner and code.
      - The window comparator's return inside switches the side's own diode
        node and gate off for about 80 ns, and the flag re-arms the other
        side within about 11 ns.
-     - RESULT_H3
+     - Step-down from a source hold of 0.5 mA (CI run of commit f17cd73):
+       109.8 mV at tt, 113.1 mV at slow_cold and 107.5 mV at fast_hot,
+       code 0, and 82.8 to 88.1 mV at code 15 (hand_over_overshoot, unmet,
+       first attempt). The hold by the linear loop alone never trips the
+       window comparator, so no pulse comes (K6).
    * - H4
      - A fixed kick of about 5 mA (12 mA at slow_cold) lifts the rail
        18 mV against a 1 mA deficit.
@@ -631,7 +656,8 @@ drawn core's wiring on their nets, named by bench, corner and code.
      - serious
      - Not mended (fixed buffer tail). The undershoot row is met at every
        corner in the runs under K1.
-     - RESULT_H5
+     - Undershoot 59.2 to 65.0 mV over the three corners and both codes
+       (CI run of commit f17cd73), met.
    * - K1
      - slow_cold, code 0, a 0 to 0.6 mA step: the kick lifts the rail
        inside, the inside state resets the latch at once, and the detector
@@ -658,7 +684,10 @@ drawn core's wiring on their nets, named by bench, corner and code.
      - serious
      - The one-shot's node is held low while release is low, so it acts
        only when the other side's device lets a side arm.
-     - RESULT_K3
+     - Idle bench at tt, code 0: with the one-shot held, the linear loop
+       still drives MP to 3.5 mA into the held rail about 3 us after
+       enable, because release comes while the buses settle from vss. That
+       part stays open.
    * - K4
      - A detector whose pair and follower offsets together fall in its
        4 mV hysteresis band stays high after a hold, so set stays high and

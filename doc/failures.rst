@@ -544,3 +544,42 @@ Comparators of 60 to 110 ns at a hand-over (step from the sink edge, tt, code 8)
    local the same step reached 81.8 mV below Vdown (scratch runs). Doubling
    the comparator tails gained another 10 mV but costs 2 uA in the dead
    zone, so it was not taken.
+
+Hand-over from a source hold (step-down from a hold, tt and fast_hot, code 0)
+   With MP holding 0.5 mA of the lagging buck's deficit by the linear loop
+   alone, a 5 to 0 mA step took the rail 110.0 mV above Vup at tt, code 0,
+   and 107.5 mV at fast_hot, code 0 (83.9 and 88.1 mV at code 15). At that
+   hold the source's window comparator need not have tripped, so its
+   return inside gives no switch-off pulse, and MP is turned off only by its
+   own slow gate nodes while the sink side stays disarmed (review finding
+   K6). First attempt, not mended: the step-down bench reports this case
+   as its own rows (hand_over_overshoot and fires_hand_over), and the
+   specification's overshoot row stays the worse of the two edges. A switch
+   -off keyed to the device's own flag and an inside comparator without
+   memory is the next attempt.
+
+Conduction inside the window at slow_cold (burst, slow_cold, code 8)
+   After the third burst's load returns at 16 us, the kick lifts the rail
+   to 0.548 V, and the buffer then holds MP at 1.49 mA for 0.9 us with the
+   rail 5 to 16 mV inside the measured Vdown (0.532 V) while the bus reads
+   6 mV past vref. So the bus sits about 14 mV (rail) off its DC relation to
+   the rail during the hold, and the row for conduction inside the window
+   reads 880 ns against 300 ns. Earlier in this work, before the latch held
+   through a kick rebound, the same burst read 176 ns with the rail held
+   13 mV below Vdown at that point. Not separated by a run yet. First
+   attempt, not mended.
+
+Buffer loop below 45 degrees at 0.1 and 0.3 mA (buffer loop bench, every corner)
+   With the buffer's tail held on, the loop of buffer and linear amplifier
+   together has 15 to 45 degrees at 0.1 and 0.3 mA at 17 of the 58 points
+   that give a figure, the worst 15.1 degrees (tt, code 0, 0.3 mA, source
+   side), and 61 to 117 degrees at 2 mA and above (runs of the bench on the
+   circuits of commit 3eab31b). At slow_cold, code 15, MP cannot reach 10 mA
+   with the buffer alone, so that point gives no figure. This is review
+   finding H2: the buffer's transconductance is fixed while its mirror's
+   poles fall with the current. First attempt, not mended: a tail that
+   follows the replica is the fix the plan names.
+
+Doubled wiring (burst, tt, code 8, every wiring capacitance doubled)
+   The sequence holds, but the excursion is 120.6 mV against 89.3 mV with
+   the wiring as drawn (crossings document). Not mended.
