@@ -91,7 +91,7 @@ rules:
 
 # Main job: the burst profile at tt, code 8, with a plot of the rail and both devices
 demo: netlists
-	@echo "running the burst profile at tt, code 8 (about 3 minutes)"
+	@echo "running the burst profile at tt, code 8 (about 9 minutes)"
 	-signoff sim $(CONFIG) burst --corner tt
 	@echo "drawing the rail and both device currents"
 	$(PYTHON) tools/plot_burst.py build/signoff/ldo.sim.burst/spec/burst/tt build/burst_tt.png
