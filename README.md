@@ -90,7 +90,7 @@ Run the main job, the readout-burst profile at tt and code 8, with a plot of the
 make demo
 ```
 
-Run the tests (regenerate the netlists and the layout, the unit tests, the sign-off of every configuration in `signoff/`, the rule script on the drawn core, then the open items). On a clean clone with eight cores `.ci/run` took 50 minutes (CI run of commit f17cd73), of which `signoff/ldo.toml` took 47 and `signoff/core.toml` 2.1 (SIGNOFF PASS). That is over the 30 minutes CI must stay within, and it is listed as an open item. `make unit` alone takes about 10 s:
+Run the tests (regenerate the netlists and the layout, the unit tests, the sign-off of every configuration in `signoff/`, the rule script on the drawn core, then the open items). On a clean clone with eight cores `.ci/run` took 41 minutes (CI run of commit 3bf69f8, with the same figures as the run of the results), of which `signoff/ldo.toml` took 39 (SIGNOFF OPEN) and `signoff/core.toml` 1.6 (SIGNOFF PASS). That is over the 30 minutes CI must stay within, and it is listed as an open item. `make unit` alone takes about 10 s:
 
 ```
 make check
