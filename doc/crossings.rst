@@ -7,9 +7,9 @@ specification's ranges also allow corners where they move apart. Those
 crossings are run from their own configuration, ``crossings/crossings.toml``,
 which is kept outside ``signoff/`` so that CI does not run it. It holds the
 block testbenches of the bias reference, the feedback divider and the control
-logic, each with a few rows of its own, and the regulator's shortest bench,
-``window`` (about 10 s a run, against about 20 s for ``iq``), with the same
-deck and measurement as the sign-off.
+logic, each with a few rows of its own, and two of the regulator's benches,
+``window`` and ``startup``, with the same decks, measurements and simulator
+options as the sign-off.
 
 Corners
 -------
@@ -65,19 +65,32 @@ temperature and supply that are worst for the mechanism each one stresses.
      - wcs, wcs, bcs
      - fast transistors with a high rhigh sheet, so the bleeds are smallest
        against the largest leakage
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+     - slow transistors hot, where VGS of the bias reference is highest
+       and every leakage is largest
 
-The block rows run at all six corners, except the two that hold a block to
-its share of the quiescent budget, which is stated at tt. The regulator's
-rows run at the three crossings only, because the sign-off already holds the
-window to the same 20 mV at its own corners, with mismatch. Each crossing has
-its own window row, so that a crossing whose sweep finds no edge does not hide
-the figures of the others.
+The block rows run at all seven corners, except the two that hold a block to
+its share of the quiescent budget, which is stated at tt. The ``vref_ok``
+threshold has two more rows. One takes each of the five transistor and
+passive corners to the four ends of the supply and temperature ranges (the
+``at`` key sets ``vdd`` and the temperature). The other runs 30 mismatch
+samples at tt, at both ends of the supply range, because the threshold is a
+fixed fraction of ``vdd``. The regulator's window rows run at the four
+crossings only, because the sign-off already holds the window to the same
+20 mV at its own corners, with mismatch. Each crossing has its own window row,
+so that a crossing whose sweep finds no edge does not hide the figures of the
+others. The start-up row runs at slow_hot, where it gives no value if
+``release`` never rises.
 
 Running the crossings
 ---------------------
 
 Run every bench at every corner, then renew the tables below from the run
-(about 2.5 minutes on two cores)::
+(about 26 minutes on two cores)::
 
     make crossings
 
@@ -105,9 +118,8 @@ its corners.
 Open items
 ----------
 
-The table above comes from ``make crossings`` on the sources with the
-proportional feed-forward, which ended SIGNOFF FAIL in 11 minutes with 11 of
-17 rows met. Nothing in the circuits was changed for the crossings. The rows
+The table above comes from ``make crossings`` on the sources as committed,
+which ended SIGNOFF FAIL in 26 minutes with 16 of 22 rows met. The rows
 below miss at a crossing and are open. Each stays in the configuration as a
 row.
 
@@ -120,7 +132,7 @@ row.
      - Cause
    * - bias
      - slow_fast_passives, fast_slow_passives
-     - Bias unit 413 nA (PMOS) and 392 nA (NMOS) at slow_fast_passives, 128
+     - Bias unit 414 nA (PMOS) and 392 nA (NMOS) at slow_fast_passives, 128
        and 143 nA at fast_slow_passives, against a limit of 250 nA within
        25 percent.
      - The reference sets its current as a VGS across rhigh. At the sign-off
@@ -128,16 +140,23 @@ row.
        directions, and at the crossings they add. Every tail, leg and bleed
        that is fed from the bias follows.
    * - regulator
-     - slow_fast_passives (both codes), fast_slow_passives (code 15)
-     - No window figure: the static-bus transient after the edge sweep
-       stops with 'timestep too small' in its operating point.
-     - The same operating-point failure as in 10 of the 180 window runs of
-       the sign-off, whose cause is not yet found (design failures list).
+     - fast_slow_passives (both codes)
+     - No window figure: the first point of the edge sweep does not
+       converge.
+     - Not found. It fails in the same way with the sign-off's options and
+       with the earlier options of this configuration.
+   * - regulator
+     - fast_hot_low_supply (code 0)
+     - No window figure: the sink half of the edge sweep stops between
+       16 and 17 mV, where the sink's activity flag disarms the source side.
+     - Newton does not reach the next point across that switch. With
+       0.01 mV steps the sweep passes it (trial run), and the sign-off's
+       window runs stop in the same way (``signoff/pending``).
 
-At fast_hot_low_supply the window now lies within 0.8 mV of its targets at
-both codes, because the gate drives no longer leak at 85 C. Earlier, with the
-first cut's drives, Vdown there sat 46.6 and 56.8 mV above target. The divider
-and the control logic meet every row at all six corners.
+At slow_hot and slow_fast_passives the window lies within 3.4 mV of its
+targets at both codes, and at fast_hot_low_supply within 2.2 mV at code 15
+(its run log; the table shows no value for a row with a run missing).
+The divider and the control logic meet every row at all seven corners.
 
 Doubled wiring
 --------------

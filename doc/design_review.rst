@@ -717,3 +717,27 @@ drawn core's wiring on their nets, named by bench, corner and code.
      - Not mended.
      - Open: no bench measures the disabled current of the whole core.
 
+
+Findings from crossings outside the sign-off corners
+----------------------------------------------------
+
+Finding E1 comes from runs of the whole regulator at a crossing of the
+specification's ranges that the sign-off corners leave out, not from a
+reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by, and result so far
+   * - E1
+     - ss, 1.08 V, 85 C: ``vref_ok`` trips at 0.322 V, so ``release`` never
+       rises.
+     - fatal
+     - Threshold at 10/48 of ``vdd`` from a divider, balanced pair.
+     - ``make crossings``: 0.227 to 0.287 V over corners, ranges and
+       mismatch.

@@ -30,6 +30,29 @@ NMOS unit 22 percent above the PMOS unit
    The VGS-derived tap dominated the spread. The pair ratio went from 1:12
    to 1:20 and the tap moved to 0.2 of the resistor, giving 0.251 to 0.274 V.
 
+``vref_ok`` never rose with slow transistors above about 45 C
+   The threshold was a fifth of VGS(M1), taken at a tap of the reference
+   resistor, plus the built-in offset of a 1:20 pair into a 20:1 load. Slow
+   NMOS raise VGS(M1), and the offset grows with absolute temperature, so at
+   ss, 1.08 V, 85 C with slow passives the threshold reached 0.322 V against
+   a 0.30 V reference, and ``release`` never rose. The sign-off corners pair
+   slow transistors with cold, so no bench had run the case. The crossing
+   slow_hot now does: there the block testbench gave a threshold of 0.322 V
+   and two flag errors, the start-up bench stopped on a ``release`` that
+   never rose, and the window bench found no source edge. The threshold is
+   now 10/48 of ``vdd`` from an rhigh divider that the enable switches, read
+   by a balanced pair. ``make crossings`` gives 0.230 to 0.284 V at every
+   transistor and passive corner at both ends of the supply and temperature
+   ranges, and 0.227 to 0.287 V at 3 sigma of mismatch at tt. The divider
+   draws 0.12 uA at tt.
+
+``vref_ok`` trip 5 mV late, with 6 mV sigma, at ff, 1.32 V, 85 C, slow passives
+   In the first balanced comparator, with 4 um by 4 um loads, the bias unit
+   there is about half its design value, and the load diode sat at 33 mV,
+   where the mirror has little gain. Loads of 2 um by 12 um keep the diode
+   above 100 mV, and trial ramps with 30 mismatch samples gave 1.5 mV sigma
+   at that corner as at tt.
+
 Feedback divider
 ----------------
 

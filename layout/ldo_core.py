@@ -837,8 +837,9 @@ def bias():
         "MGP": ("p", "above", "vbp", "vdd", 0.5, 8, 1),
         "MBP": ("p", "ok_b", "above", "vdd", 0.3, 0.13, 1),
         "MVP": ("p", "vref_ok", "ok_b", "vdd", 0.3, 0.13, 1),
-        "MI1": ("p", "cmp", "vref_s", "tail", 20, 1, 4),
-        "MI2": ("p", "cmd", "tap", "tail", 1, 1, 1),
+        "MDS": ("p", "divider", "en_b", "vdd", 0.5, 0.13, 1),
+        "MI1": ("p", "cmp", "vref_s", "tail", 4, 4, 2),
+        "MI2": ("p", "cmd", "threshold", "tail", 4, 4, 2),
         "MEN": ("n", "en_b", "en_core", "vss", 0.3, 0.13, 1),
         "M1A": ("n", "gate2", "sense", "n1", 1, 2, 1),
         "M1B": ("n", "n1", "sense", "vss", 1, 2, 1),
@@ -857,17 +858,19 @@ def bias():
         "MFV": ("n", "fn", "vbn", "vss", 0.5, 4, 1),
         "MON": ("n", "bias_ok", "flag", "vss", 0.3, 0.13, 1),
         "MPD": ("n", "vref", "vbn", "vss", 0.5, 16, 1),
-        "MLD": ("n", "cmd", "cmd", "vss", 10, 2, 2),
-        "MLO": ("n", "cmp", "cmd", "vss", 0.5, 2, 1),
-        "MGN": ("n", "above", "cmp", "vss", 1, 1, 1),
+        "MLD": ("n", "cmd", "cmd", "vss", 2, 12, 2),
+        "MLO": ("n", "cmp", "cmd", "vss", 2, 12, 2),
+        "MGN": ("n", "above", "cmp", "vss", 1, 6, 1),
         "MGD": ("n", "above", "flag", "vss", 0.3, 0.13, 1),
         "MBN": ("n", "ok_b", "above", "vss", 0.3, 0.13, 1),
         "MVN": ("n", "vref_ok", "ok_b", "vss", 0.3, 0.13, 1),
     }
-    # resistor string, XR1 to XR10, tapped for the vref_ok threshold
-    string = [("sense", "r1"), ("r1", "r2"), ("r2", "r3"), ("r3", "r4"), ("r4", "r5"),
-              ("r5", "r6"), ("r6", "r7"), ("r7", "tap"), ("tap", "r9"), ("r9", "vss")]
+    # reference resistor XR and threshold divider XRDH, XRDL, in 63 um segments
     string_length = 63
+    string = [("sense", "r1")] + [(f"r{i}", f"r{i + 1}") for i in range(1, 9)] + [("r9", "vss")]
+    upper = ["divider"] + [f"d{i}" for i in range(1, 38)] + ["threshold"]
+    lower = ["threshold"] + [f"t{i}" for i in range(1, 10)] + ["vss"]
+    divider = list(zip(upper, upper[1:])) + list(zip(lower, lower[1:]))
     isolation = [("vref", "vref_s", 68)]
     # top plate first
     caps = [("vdd", "start", 5), ("start_b", "vss", 5), ("vref_s", "vss", 14)]
@@ -875,13 +878,15 @@ def bias():
 
     pmos = [name for name in table if table[name][0] == "p" and name not in ("MI1", "MI2")]
     nmos = [name for name in table if table[name][0] == "n" and name not in ("MLD", "MLO")]
-    pair = {"A": table["MLD"][:6] + (2,), "B": table["MLO"][:6] + (1,)}
+    pair = {"A": table["MI1"], "B": table["MI2"]}
+    load = {"A": table["MLD"], "B": table["MLO"]}
     rows = [
         ("p", "vdd", pack(devices_of(table, pmos), tie=("n", "vdd"))),
-        ("p", "tail", pack(devices_of(table, ["MI1", "MI2"]), start=6.0, tie=("n", "tail"))),
+        ("p", "tail", pack([Group("ABBA", pair, "tail")], start=6.0, tie=("n", "tail"))),
         ("n", "vss", pack(devices_of(table, nmos[:12]), tie=("p", "vss"))),
-        ("n", "vss", pack(devices_of(table, nmos[12:]) + [Group("ABA", pair, "vss")], tie=("p", "vss"))),
-        ("res", "vss", pack([Chain([(a, b, string_length) for a, b in string], taps=("tap",)),
+        ("n", "vss", pack(devices_of(table, nmos[12:]) + [Group("ABtBA", load, "vss")], tie=("p", "vss"))),
+        ("res", "vss", pack([Chain([(a, b, string_length) for a, b in string]),
+                             Chain([(a, b, string_length) for a, b in divider], taps=("threshold",)),
                              Chain([(a, b, length) for a, b, length in isolation])], gap=3.0)),
         ("cap", "vss", pack([Cap(*cap) for cap in caps], gap=3.0)),
     ]

@@ -17,18 +17,8 @@ XM2 drain2 gate2 sense vss sg13_lv_nmos w=2u l=2u
 * series switch cuts the hot leakage of M2 while disabled
 XM2E vbp en_core drain2 vss sg13_lv_nmos w=1u l=0.5u
 
-* split the resistor, tap for the vref_ok threshold
-* 1.9 Mohm in all for 125 nA
-XR1 sense r1 vss rhigh w=0.5u l=63u
-XR2 r1 r2 vss rhigh w=0.5u l=63u
-XR3 r2 r3 vss rhigh w=0.5u l=63u
-XR4 r3 r4 vss rhigh w=0.5u l=63u
-XR5 r4 r5 vss rhigh w=0.5u l=63u
-XR6 r5 r6 vss rhigh w=0.5u l=63u
-XR7 r6 r7 vss rhigh w=0.5u l=63u
-XR8 r7 tap vss rhigh w=0.5u l=63u
-XR9 tap r9 vss rhigh w=0.5u l=63u
-XR10 r9 vss vss rhigh w=0.5u l=63u
+* set the core current, 1.9 Mohm in all for 125 nA
+XR sense vss vss rhigh w=0.5u l=630u
 
 * feed the vbn diode from its own leg
 XMP3A vbn vbp p3 vdd sg13_lv_pmos w=1u l=2u
@@ -73,22 +63,32 @@ XMON bias_ok flag vss vss sg13_lv_nmos w=0.3u l=0.13u
 * pull vref down, 33 nA or 0.3 mV through 10 kohm
 XMPD vref vbn vss vss sg13_lv_nmos w=0.5u l=16u
 
-* compare vref with the tap
-* a 1:20 pair into a 20:1 load puts about 0.22 V of offset on the tap side,
-* so the tap carries only a fifth of the drift of VGS(M1).
+* divide the supply for the vref_ok threshold
+* A resistor ratio puts the threshold at 10/48 of vdd, 0.225 to 0.275 V over
+* the supply range, midway between the 0.20 V that must be refused and the
+* 0.30 V that must be accepted. 9.1 Mohm in all for 130 nA.
+XMDS divider en_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XRDH divider threshold vss rhigh w=0.5u l=2394u
+XRDL threshold vss vss rhigh w=0.5u l=630u
+
+* compare vref with the threshold
 XMCT tail vbp vdd vdd sg13_lv_pmos w=1u l=8u
 * Isolate the pair from the pin with 200 kohm and 0.3 pF. Its kickback
 * at feed-forward events stalled transients at the pin.
 XRVS vref vref_s vss rhigh w=0.5u l=68u
 XCVS vref_s vss cap_cmim w=14u l=14u
-XMI1 cmp vref_s tail tail sg13_lv_pmos w=20u l=1u ng=4
-XMI2 cmd tap tail tail sg13_lv_pmos w=1u l=1u
-XMLD cmd cmd vss vss sg13_lv_nmos w=10u l=2u ng=2
-XMLO cmp cmd vss vss sg13_lv_nmos w=0.5u l=2u
+* 16 um2 pair and 24 um2 loads for a few millivolts of offset
+* The loads are long so that their drains stay above 100 mV, where the
+* mirror keeps its gain, even with fast devices hot on a halved tail.
+XMI1 cmp vref_s tail tail sg13_lv_pmos w=4u l=4u ng=2
+XMI2 cmd threshold tail tail sg13_lv_pmos w=4u l=4u ng=2
+XMLD cmd cmd vss vss sg13_lv_nmos w=2u l=12u ng=2
+XMLO cmp cmd vss vss sg13_lv_nmos w=2u l=12u ng=2
 
 * gain up and buffer, held low until the reference has started
 XMGP above vbp vdd vdd sg13_lv_pmos w=0.5u l=8u
-XMGN above cmp vss vss sg13_lv_nmos w=1u l=1u
+* same W/L as the loads, so that it trips where the pair balances
+XMGN above cmp vss vss sg13_lv_nmos w=1u l=6u
 XMGD above flag vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMBP ok_b above vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMBN ok_b above vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -85,10 +85,13 @@ set half = "$&half"
 let wrong = (m_ok lt half) + (m_vok lt half) + (m_ok_off gt half)
 set flag_errors = "$&wrong"
 
-* hold vref at 0.20 V, then sweep it to 0.32 V before the disable
+* hold vref at 0.20 V, then sweep it to 0.40 V with the enable held high
+let vfinal = v(vdd)[length(v(vdd))-1]
+set vfinal = "$&vfinal"
+alter @VEN[pwl] = [ 0 0 20u 0 20.001u $vfinal ]
 alter VREF dc = 0.2
-alter @VSWP[pwl] = [ 0 0 50u 0 95u 0.12 ]
-tran 20n 95u
+alter @VSWP[pwl] = [ 0 0 50u 0 125u 0.2 ]
+tran 20n 125u
 meas tran m_vok_low find v(vref_ok) at=49u
 meas tran m_ok_low find v(bias_ok) at=49u
 meas tran m_vok_max max v(vref_ok) from=0 to=49u
@@ -114,9 +117,8 @@ let wrong = $flag_errors + (m_vok_float gt $half)
 set flag_errors = "$&wrong"
 
 * tie the enable to the supply during the ramp
-let vfinal = v(vdd)[length(v(vdd))-1]
 alter RREF resistance = 10k
-alter @VEN[pwl] = [ 0 0 10u $&vfinal ]
+alter @VEN[pwl] = [ 0 0 10u $vfinal ]
 tran 20n 60u
 meas tran m_en_ramp find v(en_core) at=5u
 echo "en_at_5us_v = $&m_en_ramp"

@@ -1,6 +1,6 @@
 # snipe-rail
 
-snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-readout rail of an image sensor. It sits beside the rail's buck converter and stays off while the rail is inside a window of ±25 mV around a coded set point (0.40 to 0.70 V in 20 mV steps). When a readout burst pulls the rail below the window, a PMOS sources current from the supply; when the rail rises above it, an NMOS sinks current to ground. Each device has its own linear loop, an OTA whose output current is mirrored to the device at a design ratio of about 1:2400 (source) and 1:2000 (sink). When the rail moves faster than that loop can follow, a feed-forward path fires once: a one-shot kick slews the gate to about 5 mA within 40 ns, and a switched buffer on the same divider tap then adds current in proportion to the rail's error until the buck has caught up. The path releases once the buffer's own current, read by a replica, has fallen to about 0.1 mA at the device, or once the rail is back inside its window comparator's release point, a few mV inside the edge. At that release the side's own loop is switched off for about 80 ns, so that its device stops within tens of ns. Each side is disarmed only while the other side's device carries more than about 20 uA, read by a replica of that device, and a side armed with its bus already past its window comparator's trip fires at once. Every comparator that feeds the logic has hysteresis, and every node that a sequencing decision reads is driven by a gate placed beside its source, so the drawn wiring cannot slow the sequence. While a path is disarmed or fired, its detector's recent level is held by a follower of the bus, so that the hold never pulls the divider tap. MP sits in a well of its own, switched to the higher of the supply and the rail, so that a rail held up by the buck cannot feed a supply that is still ramping.
+snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-readout rail of an image sensor. It sits beside the rail's buck converter and stays off while the rail is inside a window of ±25 mV around a coded set point (0.40 to 0.70 V in 20 mV steps). When a readout burst pulls the rail below the window, a PMOS sources current from the supply; when the rail rises above it, an NMOS sinks current to ground. Each device has its own linear loop, an OTA whose output current is mirrored to the device at a design ratio of about 1:2400 (source) and 1:2000 (sink). When the rail moves faster than that loop can follow, a feed-forward path fires once: a one-shot kick slews the gate to about 5 mA within 40 ns, and a switched buffer on the same divider tap then adds current in proportion to the rail's error until the buck has caught up. The path releases once the buffer's own current, read by a replica, has fallen to about 0.1 mA at the device, or once the rail is back inside its window comparator's release point, a few mV inside the edge. At that release the side's own loop is switched off for about 80 ns, so that its device stops within tens of ns. Each side is disarmed only while the other side's device carries more than about 20 uA, read by a replica of that device, and a side armed with its bus already past its window comparator's trip fires at once. Every comparator that feeds the logic has hysteresis, and every node that a sequencing decision reads is driven by a gate placed beside its source, so the drawn wiring cannot slow the sequence. While a path is disarmed or fired, its detector's recent level is held by a follower of the bus, so that the hold never pulls the divider tap. MP sits in a well of its own, switched to the higher of the supply and the rail, so that a rail held up by the buck cannot feed a supply that is still ramping. Both paths and both gates stay off until `en` is high, the bias reference has started and `vref` lies above 10/48 of `vdd` (0.225 to 0.275 V over the supply range), which a resistor divider sets independently of the transistor corner and temperature.
 
 ```
  out ──┬─────────────────────────────────────────────────────────┬── out
@@ -57,28 +57,28 @@ The core `ldo_core` is drawn by `layout/ldo_core.py` with klayout.db and the kit
 
 ![Layout of ldo_core](doc/ldo_core.png)
 
-The sign-off of the regulator still simulates the core's schematic, because the extracted core is too slow for it (see `signoff/pending`). To carry the drawn wiring all the same, `make wiring` extracts the core and writes each schematic net's wiring capacitance, 11.2 pF over 237 nets, as one capacitor to `vss` in `spice/core_wiring.sp`, which the top level and the loop bench include. A coupling capacitor is counted in full on both of its nets. Each capacitor is scaled by the parameter `wiring` (1 in the sign-off, 2 in the doubled-wiring crossing). `make check` regenerates the file and fails if it differs from the committed one.
+The sign-off of the regulator still simulates the core's schematic, because the extracted core is too slow for it (see `signoff/pending`). To carry the drawn wiring all the same, `make wiring` extracts the core and writes each schematic net's wiring capacitance, 11.9 pF over 238 nets, as one capacitor to `vss` in `spice/core_wiring.sp`, which the top level and the loop bench include. A coupling capacitor is counted in full on both of its nets. Each capacitor is scaled by the parameter `wiring` (1 in the sign-off, 2 in the doubled-wiring crossing). `make check` regenerates the file and fails if it differs from the committed one.
 
 The nets that the sequence and the gate poles depend on carry this wiring in the drawn core (from `make wiring` on the core as committed):
 
 | Net | Wiring |
 |---|---|
-| `gp`, `gn` | 149.9 fF, 147.5 fF |
+| `gp`, `gn` | 155.7 fF, 147.5 fF |
 | replica sense nodes (`low_sense`), before their buffers | 3.7 fF each |
 | activity flags' sense nodes, before their gates | 5.4 fF and 5.9 fF |
-| `low` of each path, driven by a buffer | 93.0 fF and 77.3 fF |
-| `src_active`, `snk_active`, driven by gates | 90.5 fF and 74.7 fF |
-| `off_src`, `off_snk`, driven by gates | 127.4 fF and 100.9 fF |
-| window comparator outputs `below`, `above` | 101.4 fF and 88.4 fF |
+| `low` of each path, driven by a buffer | 101.0 fF and 77.3 fF |
+| `src_active`, `snk_active`, driven by gates | 91.6 fF and 74.7 fF |
+| `off_src`, `off_snk`, driven by gates | 134.7 fF and 100.9 fF |
+| window comparator outputs `below`, `above` | 105.1 fF and 88.4 fF |
 
 `make core` runs `signoff run signoff/core.toml`, which checks DRC, LVS and extraction of the core and simulates its idle bench (`benches/core_idle.sp`) on the extracted netlist. `make picture` redraws the picture above.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck | 0 errors |
-| LVS | 484 devices and 241 nets match against `spice/core.sp` |
-| Size | 269.3 um by 838.1 um (225,678 um2) |
-| Core idle current, extracted, tt | 6.98 uA from `make core` on the drawn core as committed (own row at most 11.5 uA, the specification's 12 uA less the divider's 0.5 uA budget) |
+| LVS | 486 devices and 242 nets match against `spice/core.sp` |
+| Size | 296.3 um by 832.2 um (246,560 um2) |
+| Core idle current, extracted, tt | 7.10 uA from `make core` on the drawn core as committed (own row at most 11.5 uA, the specification's 12 uA less the divider's 0.5 uA budget) |
 
 ## Running it
 
@@ -98,7 +98,7 @@ make check
 
 While working, run one bench at one corner with `make BENCH CORNER=tt` (for example `make step_up CORNER=slow_cold`), and the block testbenches of the bias, the divider and the control logic with `make blocks CORNER=tt`.
 
-Run each block's shortest bench at the three sign-off corners and at the crossings that the specification's ranges allow (about 11 minutes with two jobs, outside CI). The results and the open items are in the crossings document under `doc/`, whose tables the same target renews:
+Run each block's shortest bench at the three sign-off corners and at the crossings that the specification's ranges allow (about 26 minutes with two jobs, outside CI). The results and the open items are in the crossings document under `doc/`, whose tables the same target renews:
 
 ```
 make crossings
