@@ -606,3 +606,13 @@ Buffer loop below 45 degrees at 0.1 and 0.3 mA (buffer loop bench, every corner)
 Doubled wiring (burst, tt, code 8, every wiring capacitance doubled)
    The sequence holds, but the excursion is 120.6 mV against 89.3 mV with
    the wiring as drawn (crossings document). Not mended.
+
+Step-down run starting with the source path fired (step-down, slow_cold, code 15)
+   After the ``vref_ok`` comparator changed, the operating point of the run
+   that starts on the source edge found the source latch in its fired
+   state, which is also a DC solution. The path released 1.4 us later,
+   before the load edge, but the bench counted two firings (CI run of
+   commit 60add33). The step, burst, window and code benches now give the
+   operating point a nodeset of 0 V on both fire nodes, as the enable
+   sequence leaves them. The same run then reads one firing and 67.1 mV,
+   as before the change (``signoff sim`` of the step-down bench).
