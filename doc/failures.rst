@@ -611,8 +611,8 @@ Step-down run starting with the source path fired (step-down, slow_cold, code 15
    After the ``vref_ok`` comparator changed, the operating point of the run
    that starts on the source edge found the source latch in its fired
    state, which is also a DC solution. The path released 1.4 us later,
-   before the load edge, but the bench counted two firings (CI run of
-   commit 60add33). The step, burst, window and code benches now give the
-   operating point a nodeset of 0 V on both fire nodes, as the enable
-   sequence leaves them. The same run then reads one firing and 67.1 mV,
-   as before the change (``signoff sim`` of the step-down bench).
+   before the load edge, but the bench counts two firings (CI run of commit
+   60add33). A nodeset of 0 V on both fire nodes gave that run one firing
+   and 67.1 mV, but in the next CI run (commit 26980fe) it stopped the
+   operating points of two other step runs and of 7 more window runs, so it
+   was taken out. Not mended, and listed as unmet.
