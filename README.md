@@ -30,26 +30,26 @@ snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-r
 
 ## Results
 
-All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl`), with the drawn core's wiring on the schematic's nets as one grounded capacitor a net (see Layout below). They come from one clean-clone CI run of commit f17cd73, whose circuits are those committed, in which `signoff/ldo.toml` ran in 47 minutes on 8 cores and ended SIGNOFF FAIL because the open items had not yet been written from it (they now are, so the same run reads SIGNOFF OPEN). No figure here comes from the extracted core or from the model, which is not built. Every window figure is the mean plus or minus three sigma of the mismatch samples that completed. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
+All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl`), with the drawn core's wiring on the schematic's nets as one grounded capacitor a net (see Layout below). They come from the clean-clone CI run of commit 60add33, whose circuits and benches are those committed, in which `signoff/ldo.toml` ran in 53 minutes on 8 cores and ended SIGNOFF FAIL only because the planted fault's open item was stale. With that item removed, the CI run of commit 5eedc2c gave the same figures and SIGNOFF OPEN. No figure here comes from the extracted core or from the model, which is not built. Every window figure is the mean plus or minus three sigma of the mismatch samples that completed. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench, codes |
 |---|---|---|---|---|---|---|
-| Quiescent current | at most 12 uA (stretch 8) | 7.30 uA (7.51 at code 15) | not required | not required | yes (stretch yes) | `iq`, codes 0 and 15 |
-| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 59.2 to 65.0 mV over the three corners and both codes | | | yes (stretch no) | `step_up`, codes 0 and 15 |
-| Overshoot above Vup, 5 to 0 mA | at most 100 mV | 67.1 to 93.7 mV where runs complete | | | no, the run at tt, code 15, gives no value | `step_down`, codes 0 and 15 |
-| Phase margin, 0.1 to 2 mA | at least 50 degrees | 55.6 degrees or more | 76.8 degrees or more | 41.2 degrees (source loop, code 0, 0.1 mA), 5 points give no value | no | `loop`, codes 0 and 15 |
-| Vdown error | within 20 mV | -13.0 to 9.6 mV | -15.0 to 7.0 mV | -7.9 to 7.6 mV | no, 28 of 180 runs give no value | `window`, codes 0 and 15 |
-| Vup error | within 20 mV | -9.2 to 10.7 mV | -5.4 to 13.1 mV | -12.5 to 5.8 mV | no, as above | `window`, codes 0 and 15 |
+| Quiescent current | at most 12 uA (stretch 8) | 7.43 uA (7.64 at code 15) | not required | not required | yes (stretch yes) | `iq`, codes 0 and 15 |
+| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 59.9 to 65.4 mV over the three corners and both codes | | | yes (stretch no) | `step_up`, codes 0 and 15 |
+| Overshoot above Vup, 5 to 0 mA | at most 100 mV | 69.5 to 93.9 mV over the three corners and both codes | | | yes | `step_down`, codes 0 and 15 |
+| Phase margin, 0.1 to 2 mA | at least 50 degrees | 54.5 degrees or more | 73.2 degrees or more | 61.5 degrees or more, 3 points give no value | no | `loop`, codes 0 and 15 |
+| Vdown error | within 20 mV | -9.2 to 6.9 mV | -11.2 to 4.3 mV | -5.6 to 9.8 mV | no, 27 of 180 runs give no value | `window`, codes 0 and 15 |
+| Vup error | within 20 mV | -6.2 to 8.6 mV | -3.2 to 11.5 mV | -10.7 to 6.8 mV | no, as above | `window`, codes 0 and 15 |
 | Code steps | 15 to 25 mV | no value, the sweep stops at one code | not required | not required | no | `codes`, all 16 codes |
-| Burst excursion outside the window | at most 100 mV | 89.4 mV | 91.4 mV | 90.4 mV | yes | `burst`, code 8 |
-| Overlap of the two devices | at most 10 uA | 3.38 uA | 1.92 uA | 5.00 uA | yes | `burst`, code 8 |
-| Start-up to bias within 10 percent | at most 50 us | 10.9 to 14.3 us over the three corners | | | yes | `startup`, code 8 |
+| Burst excursion outside the window | at most 100 mV | 90.3 mV | 92.3 mV | 91.2 mV | yes | `burst`, code 8 |
+| Overlap of the two devices | at most 10 uA | 3.34 uA | 1.89 uA | 4.94 uA | yes | `burst`, code 8 |
+| Start-up to bias within 10 percent | at most 50 us | 11.3 to 14.4 us over the three corners | | | yes | `startup`, code 8 |
 
-Of the project's own rows, the rebound after each step, the reverse current into a ramping supply (at most 1.58 uA), the sink current with `vref` at 0.20 V, one firing per load edge for the 0 to 5 mA and 0 to 1 mA steps, both rows of the detector-direction bench, and the hysteresis of both window comparators (10.3 mV or more at 3 sigma, `hysteresis` block bench) are met at every corner. Not met: conduction inside the window over the burst at slow_cold (861 ns against 300 ns), the hand-over from a 0.5 mA source hold (up to 113.1 mV above Vup), the buffer loop's phase margin at 0.1 and 0.3 mA (down to 15.2 degrees, `buffer_loop`), the hold ripple rows, and every row of a bench whose DC sweep stops where a flag changes state. The planted swapped detector is missed at tt and slow_cold as intended, but its fast_hot run stops, so the fault check fails.
+Of the project's own rows, the rebound after each step, the reverse current into a ramping supply (at most 1.55 uA), the sink current with `vref` at 0.20 V, one firing per load edge for the 0 to 5 mA and 0 to 1 mA steps, one firing at the hand-over from a source hold, both rows of the detector-direction bench, and the hysteresis of both window comparators (9.97 mV or more at 3 sigma, `hysteresis` block bench) are met at every corner. The planted swapped detector is caught at every corner. Not met: conduction inside the window over the burst at slow_cold (890 ns against 300 ns), the hand-over from a 0.5 mA source hold (up to 113.5 mV above Vup), one firing per 5 to 0 mA step at slow_cold, code 15 (the run from the source edge starts with the source latch fired in its operating point and counts two), the buffer loop's phase margin at 0.1 and 0.3 mA (down to 14.0 degrees, `buffer_loop`), the hold ripple rows, and every row of a bench whose DC sweep stops where a flag changes state.
 
 ![Rail and device currents over the burst profile, tt, code 8](doc/burst_tt.png)
 
-The plot above is the `burst` bench at tt, code 8, from a `signoff sim` run on the circuits as committed, before the edge grid went from 0.5 mV to 1 mV (89.3 mV against the CI run's 89.4 mV), drawn by `tools/plot_burst.py`, with the drawn wiring. The kick of each firing shows as the spike of MP or MN at each load edge, and the proportional hold follows it. The largest excursion comes when the load returns at 35.1 us while the sink side still holds the lagging buck's surplus, so the rail crosses the whole window before the source path may fire. The design failures and the design review under `doc/` describe the open items.
+The plot above is the `burst` bench at tt, code 8, from a `signoff sim` run before the edge grid went from 0.5 mV to 1 mV and before the `vref_ok` divider was added (89.3 mV against 90.3 mV in the CI run of the circuits as committed), drawn by `tools/plot_burst.py`, with the drawn wiring. The kick of each firing shows as the spike of MP or MN at each load edge, and the proportional hold follows it. The largest excursion comes when the load returns at 35.1 us while the sink side still holds the lagging buck's surplus, so the rail crosses the whole window before the source path may fire. The design failures and the design review under `doc/` describe the open items.
 
 ## Layout
 
@@ -90,7 +90,7 @@ Run the main job, the readout-burst profile at tt and code 8, with a plot of the
 make demo
 ```
 
-Run the tests (regenerate the netlists and the layout, the unit tests, the sign-off of every configuration in `signoff/`, the rule script on the drawn core, then the open items). On a clean clone with eight cores `.ci/run` took 41 minutes (CI run of commit 3bf69f8, with the same figures as the run of the results), of which `signoff/ldo.toml` took 39 (SIGNOFF OPEN) and `signoff/core.toml` 1.6 (SIGNOFF PASS). That is over the 30 minutes CI must stay within, and it is listed as an open item. `make unit` alone takes about 10 s:
+Run the tests (regenerate the netlists and the layout, the unit tests, the sign-off of every configuration in `signoff/`, the rule script on the drawn core, then the open items). On a clean clone with eight cores `.ci/run` took 51 minutes (CI run of commit 5eedc2c, with the same figures as the run of the results), of which `signoff/ldo.toml` took 48 (SIGNOFF OPEN) and `signoff/core.toml` 2.3 (SIGNOFF PASS). That is over the 30 minutes CI must stay within, and it is listed as an open item. `make unit` alone takes about 10 s:
 
 ```
 make check
