@@ -70,8 +70,8 @@ temperature and supply that are worst for the mechanism each one stresses.
      - 1.08 V
      - 85 C
      - wcs
-     - slow transistors hot, where VGS of the bias reference is highest
-       and every leakage is largest
+     - slow transistors hot, which the sign-off corners pair only with
+       cold, where every leakage is largest against the slowest devices
 
 The block rows run at all seven corners, except the two that hold a block to
 its share of the quiescent budget, which is stated at tt. The ``vref_ok``
