@@ -6,7 +6,7 @@ CROSSINGS := crossings/crossings.toml
 BENCHES := iq window codes step_up step_down loop buffer_loop burst startup detect hysteresis
 PYTHON ?= python3
 
-.PHONY: all netlists layout picture wiring core check unit signoff pending blocks crossings wiring_crossing rules demo $(BENCHES)
+.PHONY: all netlists layout picture wiring core check unit signoff pending blocks crossings drawn wiring_crossing rules demo $(BENCHES)
 
 all: netlists layout
 
@@ -80,6 +80,10 @@ blocks: netlists
 crossings: netlists
 	signoff run $(CROSSINGS) -j 2; status=$$?; \
 	$(PYTHON) tools/crossings_table.py $(CROSSINGS) build/signoff/crossings doc/crossings_table.rst && exit $$status
+
+# Readout burst on the core extracted from the drawn layout, outside CI
+drawn: netlists layout
+	signoff run crossings/drawn.toml -j 2
 
 # Burst profile at tt with every wiring capacitance of the drawn core doubled, outside CI
 wiring_crossing: netlists

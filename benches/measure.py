@@ -566,6 +566,27 @@ def bench_burst(folder):
     emit("inside_ns", inside_conduction(time, rail, source_a, sink_a, vdown, vup) * 1e9)
 
 
+def ramp_edge(table, current_name):
+    """Rail at which a device first carries 10 uA on a ramp of the forced rail."""
+    time = column(table, "time")
+    when = lowest_above(time, column(table, current_name), CONDUCT_A)
+    return float(np.interp(when, time, column(table, "v(out)")))
+
+
+def bench_burst_drawn(folder):
+    vdown = ramp_edge(read_table(os.path.join(folder, "ramp_dn.txt")), "mp_a")
+    vup = ramp_edge(read_table(os.path.join(folder, "ramp_up.txt")), "mn_a")
+    if vdown >= vup:
+        raise MeasureError(f"the source edge {vdown:.4f} V is not below the sink edge {vup:.4f} V")
+    table = read_table(os.path.join(folder, "burst.txt"))
+    rail = column(table, "v(out)")
+    emit("vdown_v", vdown)
+    emit("vup_v", vup)
+    emit("excursion_mv", excursion(rail, vdown, vup) * 1e3)
+    emit("undershoot_mv", undershoot(rail, vdown) * 1e3)
+    emit("overshoot_mv", overshoot(rail, vup) * 1e3)
+
+
 def bench_startup(folder):
     vdd = environment("SIGNOFF_VDD")
     table = read_table(os.path.join(folder, "startup.txt"))
@@ -698,6 +719,7 @@ BENCHES = {
     "step_up": bench_step_up,
     "step_down": bench_step_down,
     "burst": bench_burst,
+    "burst_drawn": bench_burst_drawn,
     "startup": bench_startup,
     "loop": bench_loop,
     "buffer_loop": bench_buffer_loop,

@@ -1226,6 +1226,11 @@ PROBES = ["fire_src", "fire_snk", "gp", "gn"]
 POWER_NETS = ["vddp", "vssp", "out"]
 TRUNK_WIDTH = {"vdd": 2.0, "vss": 2.0}
 TRUNK_SPACE = 0.6
+# Each divider tap runs between static trunks, and further from them. Beside
+# a switching trunk over the core's height, at the usual spacing, a tap
+# picks up about 36 fF, and each fF on a tap slows its follow of the rail.
+BUS_TRUNKS = ["vdd", "fb_dn", "vss", "fb_up", "vbp"]
+BUS_SPACE = 2.0
 COLUMN_GAP = 3.0
 
 
@@ -1280,7 +1285,7 @@ def core():
     top = layout.create_cell("ldo_core")
 
     # trunk positions, one per shared net, between the columns
-    nets = []
+    nets = list(BUS_TRUNKS)
     for block, names in left + right:
         for port in block.ports:
             net = names.get(port, port)
@@ -1290,8 +1295,10 @@ def core():
     trunk_x, x = {}, left_edge + COLUMN_GAP
     for net in nets:
         width = TRUNK_WIDTH.get(net, 0.4)
+        if net in ("fb_dn", "fb_up"):
+            x += BUS_SPACE - TRUNK_SPACE
         trunk_x[net] = snap(x + width / 2)
-        x += width + TRUNK_SPACE
+        x += width + (BUS_SPACE if net in ("fb_dn", "fb_up") else TRUNK_SPACE)
     right_edge = x + COLUMN_GAP
 
     # stack each column from the top, the right one mirrored so that its

@@ -447,6 +447,70 @@ def test_iq_bench_rejects_a_current_still_moving(tmp_path, monkeypatch, capsys):
     assert "iq_ua" not in capsys.readouterr().out
 
 
+# Burst on the extracted core, edges from rail ramps
+
+def write_drawn_run(folder, low, high, vdown=0.375, vup=0.425):
+    time = np.linspace(0, 40e-6, 401)
+    falling = 0.385 - 0.5e3 * time
+    rising = 0.415 + 0.5e3 * time
+    source, _ = device_currents(falling, vdown, vup)
+    _, sink = device_currents(rising, vdown, vup)
+    write_table(folder / "ramp_dn.txt", {"time": time, "v(out)": falling, "mp_a": source})
+    write_table(folder / "ramp_up.txt", {"time": time, "v(out)": rising, "mn_a": sink})
+    burst = np.linspace(0, 56e-6, 561)
+    rail = np.interp(burst, [0, 10e-6, 20e-6, 56e-6], [0.380, low, high, 0.400])
+    write_table(folder / "burst.txt", {"time": burst, "v(out)": rail,
+                                       "mp_a": np.zeros_like(burst), "mn_a": np.zeros_like(burst),
+                                       "v(load_a)": np.zeros_like(burst)})
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()}
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    (0.300, 0.470, 75.0),
+    (0.340, 0.525, 100.0),
+])
+def test_burst_drawn_known_answer(tmp_path, monkeypatch, capsys, low, high, expected):
+    write_drawn_run(tmp_path, low, high)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "burst_drawn"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["vdown_v"] == pytest.approx(0.375, abs=0.1e-3)
+    assert out["vup_v"] == pytest.approx(0.425, abs=0.1e-3)
+    assert out["undershoot_mv"] == pytest.approx((0.375 - low) * 1e3, abs=0.2)
+    assert out["overshoot_mv"] == pytest.approx((high - 0.425) * 1e3, abs=0.2)
+    assert out["excursion_mv"] == pytest.approx(expected, abs=0.2)
+
+
+def test_burst_drawn_rejects_swapped_ramps(tmp_path, monkeypatch, capsys):
+    write_drawn_run(tmp_path, 0.300, 0.470)
+    os.replace(tmp_path / "ramp_dn.txt", tmp_path / "spare.txt")
+    os.replace(tmp_path / "ramp_up.txt", tmp_path / "ramp_dn.txt")
+    os.replace(tmp_path / "spare.txt", tmp_path / "ramp_up.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "burst_drawn"]) != 0
+    assert "excursion_mv" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "never_conducts"])
+def test_burst_drawn_fails_on_bad_input(tmp_path, monkeypatch, capsys, change):
+    write_drawn_run(tmp_path, 0.300, 0.470)
+    if change == "missing":
+        os.remove(tmp_path / "ramp_up.txt")
+    elif change == "garbled":
+        with open(tmp_path / "burst.txt", "a") as handle:
+            handle.write("5.7e-05 0.4 nan 0 0\n")
+    else:
+        time = np.linspace(0, 40e-6, 401)
+        write_table(tmp_path / "ramp_dn.txt", {"time": time, "v(out)": 0.385 - 0.5e3 * time,
+                                                "mp_a": np.full_like(time, 1e-9)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "burst_drawn"]) != 0
+    assert "excursion_mv" not in capsys.readouterr().out
+
+
 # Excursions
 
 def test_undershoot_and_overshoot_known_answer():
