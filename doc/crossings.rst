@@ -7,9 +7,9 @@ specification's ranges also allow corners where they move apart. Those
 crossings are run from their own configuration, ``crossings/crossings.toml``,
 which is kept outside ``signoff/`` so that CI does not run it. It holds the
 block testbenches of the bias reference, the feedback divider and the control
-logic, each with a few rows of its own, and two of the regulator's benches,
-``window`` and ``startup``, with the same decks, measurements and simulator
-options as the sign-off.
+logic, each with a few rows of its own, and three of the regulator's
+benches, ``window``, ``startup`` and ``burst``, with the same decks,
+measurements and simulator options as the sign-off.
 
 Corners
 -------
@@ -84,7 +84,9 @@ crossings only, because the sign-off already holds the window to the same
 20 mV at its own corners, with mismatch. Each crossing has its own window row,
 so that a crossing whose sweep finds no edge does not hide the figures of the
 others. The start-up row runs at slow_hot, where it gives no value if
-``release`` never rises.
+``release`` never rises. The burst row runs the readout-burst profile at
+codes 0, 8 and 15 at the three sign-off corners, because the sign-off runs
+it at code 8 alone and the hand-over from a sink hold is slowest at code 0.
 
 Running the crossings
 ---------------------
@@ -191,3 +193,57 @@ within their rows), but the excursion is 120.6 mV against the
 specification's 100 mV, most likely because the comparators' outputs and the
 gate drives slow down with their loads (not separated by a run). This case
 is recorded, not a locked row, and stays listed as unmet.
+
+Burst at the ends of the code range
+-----------------------------------
+
+The readout-burst profile at codes 0 and 15 (``burst_codes``), from
+``signoff sim crossings/crossings.toml burst --corner C --at code=K`` for
+each corner and code on the sources as committed; code 8 is the sign-off's
+run. The figure is the rail's excursion below the measured Vdown or above
+the measured Vup.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 15
+   * - tt
+     - 99.1 mV
+     - 81.1 mV
+   * - slow_cold
+     - 104.2 mV
+     - 81.1 mV
+   * - fast_hot
+     - 96.5 mV
+     - 84.5 mV
+
+Code 0 misses the specification's 100 mV at slow_cold. The worst case comes
+where the load returns at 35.1 us while the sink holds the lagging buck's
+surplus (design failures list, review finding E2).
+
+Burst on the extracted core
+---------------------------
+
+``crossings/drawn.toml`` runs the core as Magic extracts it from the drawn
+layout, with every device and its wiring capacitance, and the divider and
+control logic as schematics. On that netlist the DC stepping of the edge
+sweeps stopped, while a single operating point converges, so its bench ``benches/burst_drawn.sp`` takes each edge as
+the rail at which its device reaches 10 uA on a 0.5 mV/us ramp of the forced
+rail. It then starts from the down ramp's own operating point, 15 mV inside
+the window with no load, adds the standing draw of 10 uA, moves the forced
+rail to the source edge by 0.8 us and releases it at 1 us, and runs the
+profile. The sign-off's bench starts on the source edge itself, but on this
+netlist that operating point failed. One run takes 45 to 60 minutes::
+
+    make drawn
+
+The target runs the configuration's rows at tt and slow_cold, code 0, and
+its DRC, LVS and extraction. Only slow_cold, code 0, was run, on the sources
+with the trunk order before the taps were placed between static trunks
+(``signoff sim crossings/drawn.toml burst_drawn --corner slow_cold --at
+code=0``, starting on the source edge): Vdown 0.3719 V, Vup 0.4318 V, and
+144.1 mV below Vdown (133.8 mV above Vup), against 100 mV. The run on the
+committed layout did not finish in time for this text, and the row at tt
+was not run.

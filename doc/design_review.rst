@@ -512,10 +512,11 @@ reviewer.
        detector's own threshold with it. A grounded capacitor does not
        model this.
      - serious
-     - Not mended. Shield fb_dn and fb_up from vref_f and from the recent
-       levels in the drawn core.
-     - Extraction of the drawn core. No bench covers the coupling while the
-       sign-off simulates the schematic.
+     - In part: each tap's trunk runs between static trunks, 2 um from
+       each, which took 36 fF to ``arm_snk`` off fb_up. Inside the blocks
+       fb_dn still couples 53 fF to vref_f and 52 fF to its recent level.
+     - Extraction of the drawn core, and the burst on the extracted core
+       (``make drawn``, outside CI).
 
 Review of the drawn core and of its sequencing
 ----------------------------------------------
@@ -675,9 +676,11 @@ drawn core's wiring on their nets, named by bench, corner and code.
        slow_cold.
      - fatal
      - The gain stage's pull-up is four bias units, idle-free, and the flags
-       are local. Boosting the comparator tails during events was not done.
+       are local. A follower hold with a boosted window comparator tail met
+       the burst but stopped the edge sweeps' first operating points, so it
+       was not kept (E2).
      - Burst bench, whose load returns at 35.1 us while the sink holds the
-       surplus; results under G1.
+       surplus: code 8 under G1, codes 0 and 15 under E2.
    * - K3
      - The arming one-shot also followed enable, so a path could fire on
        the level while the buses still settle from vss.
@@ -721,9 +724,9 @@ drawn core's wiring on their nets, named by bench, corner and code.
 Findings from crossings outside the sign-off corners
 ----------------------------------------------------
 
-Finding E1 comes from runs of the whole regulator at a crossing of the
-specification's ranges that the sign-off corners leave out, not from a
-reviewer.
+Findings E1 and E2 come from runs of the whole regulator at a crossing of
+the specification's ranges, at codes or on the extracted core that the
+sign-off leaves out, not from a reviewer.
 
 .. list-table::
    :header-rows: 1
@@ -741,3 +744,9 @@ reviewer.
      - Threshold at 10/48 of ``vdd`` from a divider, balanced pair.
      - ``make crossings``: 0.227 to 0.287 V over corners, ranges and
        mismatch.
+   * - E2
+     - Burst at code 0: the disarmed source side's 2 pF hold drags fb_dn
+       through the hand-over, 104.2 mV at slow_cold, 144.1 mV extracted (earlier trunks).
+     - fatal
+     - Not mended after three attempts (design failures list).
+     - ``burst_codes`` crossing rows, ``make drawn``.

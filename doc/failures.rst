@@ -616,3 +616,50 @@ Step-down run starting with the source path fired (step-down, slow_cold, code 15
    and 67.1 mV, but in the next CI run (commit 26980fe) it stopped the
    operating points of two other step runs and of 7 more window runs, so it
    was taken out. Not mended, and listed as unmet.
+
+Readout burst at code 0 (burst, codes 0 and 15, and the extracted core, slow_cold, code 0)
+   When the load returns at 35.1 us while the sink still holds the lagging
+   buck's surplus, the source path fires about 230 ns after the rail
+   crosses Vdown. Until the source side arms, its hold ties the 2 pF recent
+   level straight onto ``fb_dn``, so the bus follows only about a quarter
+   of the rail's fall. The window comparator, whose first stage then sits
+   43 mV on the inside, answers about 90 ns after the bus reaches its trip.
+   The burst reads 99.1 mV at tt and 104.2 mV at slow_cold, code 0
+   (crossing rows, schematic with the drawn wiring), and 144.1 mV at
+   slow_cold, code 0, on the extracted core with the trunk order before the
+   change below (``make drawn``, started on the source edge); the run on the
+   committed layout did not finish in time for this entry.
+   Three attempts, none kept:
+
+   1. The disarmed side's recent level held at the follower of the bus
+      instead of the bus: 86.5 and 90.0 mV at the 35.1 us edge (tt and
+      slow_cold, code 0, profile runs to 37.5 us), but the second burst's
+      edge rose from 65.8 to 72.7 mV at tt, and the first operating point
+      of the edge sweeps failed at fast_hot, code 15.
+   2. As 1, with six bias units more in each window comparator's tail while
+      its detector is high or its side has just armed: 69.4 mV at tt and
+      72.0 mV at slow_cold, code 0, and 62.6 mV at tt, code 15 (burst
+      bench). The first operating point of the edge sweeps failed at
+      fast_hot, code 0, and slow_cold, code 15, and in 3 of the 9 corner
+      and code cases of a first-point check. On the extracted core the idle
+      bench read 12.9 uA: without the hold's 2 pF on ``fb_up``, the edge of
+      ``arm_snk`` on the trunk beside it (36 fF) kicked the bus 115 mV at
+      release and fired the sink path.
+   3. The same boost keyed from the detector alone (the first operating
+      point failed in 1 of the 2 cases tried), from a 0.5 us one-shot after
+      arming (2 of 2), through a capacitor (6 of 9), or with legs of 2 to 8
+      bias units and switches of 0.5 to 2 um (3 to 5 of 9, both halves of
+      the sweep). For attempt 2 a plain operating point converged in all 9
+      cases, where the DC sweep's first point failed in 3, and more gmin steps,
+      other iteration limits, a 20 or 50 pS shunt, transient
+      operating-point settings and nodesets on the buses did not change
+      that. The hold alone failed 1 and the boost legs tied off 2 of the 9,
+      against none for the circuit as it was.
+
+   Kept from attempt 2: each divider tap's trunk now runs between static
+   trunks, 2 um from each. That takes the 36 fF to ``arm_snk`` off
+   ``fb_up``, cuts ``fb_dn`` to ``vref_f`` from 81 to 53 fF and the taps'
+   wiring from 303 and 234 fF to 276 and 231 fF (extractions before and
+   after). Between static trunks at the usual 0.6 um, the taps carried 321
+   and 287 fF, and the burst at tt, code 0, read 101.7 mV. The burst at
+   code 0 stays listed as unmet.

@@ -1,6 +1,6 @@
 # snipe-rail
 
-snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-readout rail of an image sensor. It sits beside the rail's buck converter and stays off while the rail is inside a window of ±25 mV around a coded set point (0.40 to 0.70 V in 20 mV steps). When a readout burst pulls the rail below the window, a PMOS sources current from the supply; when the rail rises above it, an NMOS sinks current to ground. Each device has its own linear loop, an OTA whose output current is mirrored to the device at a design ratio of about 1:2400 (source) and 1:2000 (sink). When the rail moves faster than that loop can follow, a feed-forward path fires once: a one-shot kick slews the gate to about 5 mA within 40 ns, and a switched buffer on the same divider tap then adds current in proportion to the rail's error until the buck has caught up. The path releases once the buffer's own current, read by a replica, has fallen to about 0.1 mA at the device, or once the rail is back inside its window comparator's release point, a few mV inside the edge. At that release the side's own loop is switched off for about 80 ns, so that its device stops within tens of ns. Each side is disarmed only while the other side's device carries more than about 20 uA, read by a replica of that device, and a side armed with its bus already past its window comparator's trip fires at once. Every comparator that feeds the logic has hysteresis, and every node that a sequencing decision reads is driven by a gate placed beside its source, so the drawn wiring cannot slow the sequence. While a path is disarmed or fired, its detector's recent level is held by a follower of the bus, so that the hold never pulls the divider tap. MP sits in a well of its own, switched to the higher of the supply and the rail, so that a rail held up by the buck cannot feed a supply that is still ramping. Both paths and both gates stay off until `en` is high, the bias reference has started and `vref` lies above 10/48 of `vdd` (0.225 to 0.275 V over the supply range), which a resistor divider sets independently of the transistor corner and temperature.
+snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-readout rail of an image sensor. It sits beside the rail's buck converter and stays off while the rail is inside a window of ±25 mV around a coded set point (0.40 to 0.70 V in 20 mV steps). When a readout burst pulls the rail below the window, a PMOS sources current from the supply; when the rail rises above it, an NMOS sinks current to ground. Each device has its own linear loop, an OTA whose output current is mirrored to the device at a design ratio of about 1:2400 (source) and 1:2000 (sink). When the rail moves faster than that loop can follow, a feed-forward path fires once: a one-shot kick slews the gate to about 5 mA within 40 ns, and a switched buffer on the same divider tap then adds current in proportion to the rail's error until the buck has caught up. The path releases once the buffer's own current, read by a replica, has fallen to about 0.1 mA at the device, or once the rail is back inside its window comparator's release point, a few mV inside the edge. At that release the side's own loop is switched off for about 80 ns, so that its device stops within tens of ns. Each side is disarmed only while the other side's device carries more than about 20 uA, read by a replica of that device, and a side armed with its bus already past its window comparator's trip fires at once. Every comparator that feeds the logic has hysteresis, and every node that a sequencing decision reads is driven by a gate placed beside its source, so the drawn wiring cannot slow the sequence. While a path is fired, its detector's recent level is held by a follower of the bus, so that a release cannot fire the detector. While it is disarmed, the level is tied to the bus itself, so that its 2 pF then loads the divider tap. MP sits in a well of its own, switched to the higher of the supply and the rail, so that a rail held up by the buck cannot feed a supply that is still ramping. Both paths and both gates stay off until `en` is high, the bias reference has started and `vref` lies above 10/48 of `vdd` (0.225 to 0.275 V over the supply range), which a resistor divider sets independently of the transistor corner and temperature.
 
 ```
  out ──┬─────────────────────────────────────────────────────────┬── out
@@ -30,30 +30,32 @@ snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-r
 
 ## Results
 
-All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl`), with the drawn core's wiring on the schematic's nets as one grounded capacitor a net (see Layout below). They come from the clean-clone CI run of commit 60add33, whose circuits and benches are those committed, in which `signoff/ldo.toml` ran in 53 minutes on 8 cores and ended SIGNOFF FAIL only because the planted fault's open item was stale. With that item removed, the CI run of commit 5eedc2c gave the same figures and SIGNOFF OPEN. No figure here comes from the extracted core or from the model, which is not built. Every window figure is the mean plus or minus three sigma of the mismatch samples that completed. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
+All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl`), with the drawn core's wiring on the schematic's nets as one grounded capacitor a net (see Layout below). They come from the clean-clone CI run of commit 71ad9b6, whose circuits, drawn wiring and benches are those committed, in which `signoff/ldo.toml` ended SIGNOFF OPEN. The codes 0 and 15 of the burst come from the crossing rows named below. No figure in the table comes from the extracted core or from the model, which is not built. Every window figure is the mean plus or minus three sigma of the mismatch samples that completed. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench, codes |
 |---|---|---|---|---|---|---|
 | Quiescent current | at most 12 uA (stretch 8) | 7.43 uA (7.64 at code 15) | not required | not required | yes (stretch yes) | `iq`, codes 0 and 15 |
-| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 59.9 to 65.4 mV over the three corners and both codes | | | yes (stretch no) | `step_up`, codes 0 and 15 |
-| Overshoot above Vup, 5 to 0 mA | at most 100 mV | 69.5 to 93.9 mV over the three corners and both codes | | | yes | `step_down`, codes 0 and 15 |
-| Phase margin, 0.1 to 2 mA | at least 50 degrees | 54.5 degrees or more | 73.2 degrees or more | 61.5 degrees or more, 3 points give no value | no | `loop`, codes 0 and 15 |
+| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 59.6 to 65.1 mV over the three corners and both codes | | | yes (stretch no) | `step_up`, codes 0 and 15 |
+| Overshoot above Vup, 5 to 0 mA | at most 100 mV | 69.2 to 93.5 mV over the three corners and both codes | | | yes | `step_down`, codes 0 and 15 |
+| Phase margin, 0.1 to 2 mA | at least 50 degrees | 54.1 degrees or more | 72.6 degrees or more | 61.2 degrees or more, 3 points give no value | no | `loop`, codes 0 and 15 |
 | Vdown error | within 20 mV | -9.2 to 6.9 mV | -11.2 to 4.3 mV | -5.6 to 9.8 mV | no, 27 of 180 runs give no value | `window`, codes 0 and 15 |
 | Vup error | within 20 mV | -6.2 to 8.6 mV | -3.2 to 11.5 mV | -10.7 to 6.8 mV | no, as above | `window`, codes 0 and 15 |
 | Code steps | 15 to 25 mV | no value, the sweep stops at one code | not required | not required | no | `codes`, all 16 codes |
-| Burst excursion outside the window | at most 100 mV | 90.3 mV | 92.3 mV | 91.2 mV | yes | `burst`, code 8 |
-| Overlap of the two devices | at most 10 uA | 3.34 uA | 1.89 uA | 4.94 uA | yes | `burst`, code 8 |
-| Start-up to bias within 10 percent | at most 50 us | 11.3 to 14.4 us over the three corners | | | yes | `startup`, code 8 |
+| Burst excursion outside the window | at most 100 mV | 89.6 mV at code 8, 99.1 mV at code 0 | 91.6 mV at code 8, 104.2 mV at code 0 | 90.5 mV at code 8, 96.5 mV at code 0 | no: met at codes 8 and 15, missed at code 0 at slow_cold, and on the extracted core | `burst`, code 8; codes 0 and 15 from the crossing rows |
+| Overlap of the two devices | at most 10 uA | 3.32 uA | 1.88 uA | 4.92 uA | yes | `burst`, code 8 |
+| Start-up to bias within 10 percent | at most 50 us | 11.3 to 14.3 us over the three corners | | | yes | `startup`, code 8 |
 
-Of the project's own rows, the rebound after each step, the reverse current into a ramping supply (at most 1.55 uA), the sink current with `vref` at 0.20 V, one firing per load edge for the 0 to 5 mA and 0 to 1 mA steps, one firing at the hand-over from a source hold, both rows of the detector-direction bench, and the hysteresis of both window comparators (9.97 mV or more at 3 sigma, `hysteresis` block bench) are met at every corner. The planted swapped detector is caught at every corner. Not met: conduction inside the window over the burst at slow_cold (890 ns against 300 ns), the hand-over from a 0.5 mA source hold (up to 113.5 mV above Vup), one firing per 5 to 0 mA step at slow_cold, code 15 (the run from the source edge starts with the source latch fired in its operating point and counts two), the buffer loop's phase margin at 0.1 and 0.3 mA (down to 14.0 degrees, `buffer_loop`), the hold ripple rows, and every row of a bench whose DC sweep stops where a flag changes state.
+Of the project's own rows, the rebound after each step, the reverse current into a ramping supply (at most 1.55 uA), the sink current with `vref` at 0.20 V, one firing per load edge for the 0 to 5 mA and 0 to 1 mA steps, one firing at the hand-over from a source hold, both rows of the detector-direction bench, and the hysteresis of both window comparators (9.97 mV or more at 3 sigma, `hysteresis` block bench) are met at every corner. The planted swapped detector is caught at every corner. Not met: conduction inside the window over the burst at slow_cold (885 ns against 300 ns), the hand-over from a 0.5 mA source hold (up to 113.0 mV above Vup), one firing per 5 to 0 mA step at slow_cold, code 15 (the run from the source edge starts with the source latch fired in its operating point and counts two), the buffer loop's phase margin at 0.1 and 0.3 mA (down to 13.8 degrees, `buffer_loop`), the hold ripple rows, and every row of a bench whose DC sweep stops where a flag changes state.
 
 ![Rail and device currents over the burst profile, tt, code 8](doc/burst_tt.png)
 
-The plot above is the `burst` bench at tt, code 8, from a `signoff sim` run before the edge grid went from 0.5 mV to 1 mV and before the `vref_ok` divider was added (89.3 mV against 90.3 mV in the CI run of the circuits as committed), drawn by `tools/plot_burst.py`, with the drawn wiring. The kick of each firing shows as the spike of MP or MN at each load edge, and the proportional hold follows it. The largest excursion comes when the load returns at 35.1 us while the sink side still holds the lagging buck's surplus, so the rail crosses the whole window before the source path may fire. The design failures and the design review under `doc/` describe the open items.
+The plot above is the `burst` bench at tt, code 8, from a `signoff sim` run before the edge grid went from 0.5 mV to 1 mV and before the `vref_ok` divider was added (89.3 mV against 89.6 mV in the CI run of the circuits as committed), drawn by `tools/plot_burst.py`, with the drawn wiring. The kick of each firing shows as the spike of MP or MN at each load edge, and the proportional hold follows it. The largest excursion comes when the load returns at 35.1 us while the sink side still holds the lagging buck's surplus, so the rail crosses the whole window before the source path may fire. The design failures and the design review under `doc/` describe the open items.
+
+The burst misses the 100 mV limit at code 0 at slow_cold: the load returns at 35.1 us while the sink holds the lagging buck's surplus, and until the source side arms, its hold ties 2 pF onto `fb_dn`, so the bus lags the falling rail and the source path fires about 230 ns after the rail crosses Vdown. At code 0 the burst reads 99.1 mV at tt, 104.2 mV at slow_cold and 96.5 mV at fast_hot, and at code 15 81.1, 81.1 and 84.5 mV (crossing rows, `signoff sim crossings/crossings.toml burst` at each corner and code, schematic with the drawn wiring). On the extracted core (`make drawn`) it read 144.1 mV at slow_cold, code 0, with the trunk order before the change described in the design failures; the run on the committed layout did not finish in time for this text. Two of three attempts at the cause met the limit in the transient, but each stopped the first operating point of the edge sweeps at some corner and code, so none was kept; the design failures under `doc/` record them, and `signoff/pending` lists the row.
 
 ## Layout
 
-The core `ldo_core` is drawn by `layout/ldo_core.py` with klayout.db and the kit's PCells, and `make layout` writes `build/layout/ldo_core.gds`. Each subcircuit is its own cell, a stack of device rows with a wiring channel above, between and below them. The input pairs of the error amplifiers, the comparators and the feed-forward buffers are common-centroid with dummies, and the long ones carry well ties between their units. Their load mirrors and the drives' diodes and mirrors are interdigitated, the stacked diode and mirror of each drive as two matched groups. These matched devices are drawn as units, each a share of its netlist device's width and fingers. The error amplifier's output cascode sits in an n-well of its own, because its bulk is its source. MP and MN are one 80-finger and one 40-finger PCell, each with a tie bar along its fingers and source and drain buses of Metal3 to Metal5 over their whole length. The comparators (two cells, the detector and the window comparator, which differ only in their hysteresis finger), the latch and one-shots (`ffwd_logic`), the buffer (`ffwd_buf`) and the hold (`ffwd_hold`) of each feed-forward path are placed as their own cells beside the path's remaining devices. The replica's buffer and each activity flag's gate sit beside the devices that drive them, so that only gates drive the long wires. The blocks stand in two columns, and their ports meet on Metal4 trunks between the columns. The left column reaches its trunks on Metal3 and the right column on Metal5, so that joints at the same height never touch. The core's ports and the probed nets `fire_src`, `fire_snk`, `gp` and `gn` are labelled on the trunks, and `out`, `vddp` and `vssp` on the output buses.
+The core `ldo_core` is drawn by `layout/ldo_core.py` with klayout.db and the kit's PCells, and `make layout` writes `build/layout/ldo_core.gds`. Each subcircuit is its own cell, a stack of device rows with a wiring channel above, between and below them. The input pairs of the error amplifiers, the comparators and the feed-forward buffers are common-centroid with dummies, and the long ones carry well ties between their units. Their load mirrors and the drives' diodes and mirrors are interdigitated, the stacked diode and mirror of each drive as two matched groups. These matched devices are drawn as units, each a share of its netlist device's width and fingers. The error amplifier's output cascode sits in an n-well of its own, because its bulk is its source. MP and MN are one 80-finger and one 40-finger PCell, each with a tie bar along its fingers and source and drain buses of Metal3 to Metal5 over their whole length. The comparators (two cells, the detector and the window comparator, which differ only in their hysteresis finger), the latch and one-shots (`ffwd_logic`), the buffer (`ffwd_buf`) and the hold (`ffwd_hold`) of each feed-forward path are placed as their own cells beside the path's remaining devices. The replica's buffer and each activity flag's gate sit beside the devices that drive them, so that only gates drive the long wires. The blocks stand in two columns, and their ports meet on Metal4 trunks between the columns. Each divider tap's trunk lies between static ones, `fb_dn` between `vdd` and `vss` and `fb_up` between `vss` and `vbp`, 2 um from each, so that no switching trunk runs beside a bus. The left column reaches its trunks on Metal3 and the right column on Metal5, so that joints at the same height never touch. The core's ports and the probed nets `fire_src`, `fire_snk`, `gp` and `gn` are labelled on the trunks, and `out`, `vddp` and `vssp` on the output buses.
 
 ![Layout of ldo_core](doc/ldo_core.png)
 
@@ -63,13 +65,14 @@ The nets that the sequence and the gate poles depend on carry this wiring in the
 
 | Net | Wiring |
 |---|---|
-| `gp`, `gn` | 155.7 fF, 147.5 fF |
+| `gp`, `gn` | 156.4 fF, 147.3 fF |
 | replica sense nodes (`low_sense`), before their buffers | 3.7 fF each |
 | activity flags' sense nodes, before their gates | 5.4 fF and 5.9 fF |
-| `low` of each path, driven by a buffer | 101.0 fF and 77.3 fF |
-| `src_active`, `snk_active`, driven by gates | 91.6 fF and 74.7 fF |
-| `off_src`, `off_snk`, driven by gates | 134.7 fF and 100.9 fF |
-| window comparator outputs `below`, `above` | 105.1 fF and 88.4 fF |
+| `low` of each path, driven by a buffer | 101.4 fF and 77.3 fF |
+| `src_active`, `snk_active`, driven by gates | 91.5 fF and 74.4 fF |
+| `off_src`, `off_snk`, driven by gates | 134.9 fF and 100.6 fF |
+| window comparator outputs `below`, `above` | 105.3 fF and 88.4 fF |
+| divider taps `fb_dn`, `fb_up` | 276.3 fF and 230.7 fF |
 
 `make core` runs `signoff run signoff/core.toml`, which checks DRC, LVS and extraction of the core and simulates its idle bench (`benches/core_idle.sp`) on the extracted netlist. `make picture` redraws the picture above.
 
@@ -77,7 +80,7 @@ The nets that the sequence and the gate poles depend on carry this wiring in the
 |---|---|
 | DRC, kit deck | 0 errors |
 | LVS | 486 devices and 242 nets match against `spice/core.sp` |
-| Size | 296.3 um by 832.2 um (246,560 um2) |
+| Size | 301.9 um by 832.2 um (251,220 um2) |
 | Core idle current, extracted, tt | 7.10 uA from `make core` on the drawn core as committed (own row at most 11.5 uA, the specification's 12 uA less the divider's 0.5 uA budget) |
 
 ## Running it
@@ -90,7 +93,7 @@ Run the main job, the readout-burst profile at tt and code 8, with a plot of the
 make demo
 ```
 
-Run the tests (regenerate the netlists and the layout, the unit tests, the sign-off of every configuration in `signoff/`, the rule script on the drawn core, then the open items). On a clean clone with eight cores `.ci/run` took 51 minutes (CI run of commit 5eedc2c, with the same figures as the run of the results), of which `signoff/ldo.toml` took 48 (SIGNOFF OPEN) and `signoff/core.toml` 2.3 (SIGNOFF PASS). That is over the 30 minutes CI must stay within, and it is listed as an open item. `make unit` alone takes about 10 s:
+Run the tests (regenerate the netlists and the layout, the unit tests, the sign-off of every configuration in `signoff/`, the rule script on the drawn core, then the open items). On a clean clone with eight cores `.ci/run` took 51 minutes in the CI run of commit 5eedc2c, of which `signoff/ldo.toml` took 48 (SIGNOFF OPEN) and `signoff/core.toml` 2.3 (SIGNOFF PASS); the run of the results (commit 71ad9b6) took 59.5 minutes while one more simulation shared the machine. That is over the 30 minutes CI must stay within, and it is listed as an open item. `make unit` alone takes about 10 s:
 
 ```
 make check
@@ -102,6 +105,12 @@ Run each block's shortest bench at the three sign-off corners and at the crossin
 
 ```
 make crossings
+```
+
+Run the readout-burst profile on the core extracted from the drawn layout, at tt and slow_cold, code 0, with the edges taken from slow rail ramps (45 to 60 minutes a run, outside CI; the crossings document under `doc/` has its result):
+
+```
+make drawn
 ```
 
 Run the readout-burst profile at tt with every wiring capacitance of the drawn core doubled (about 9 minutes, outside CI). Its result is in the crossings document under `doc/`:
@@ -127,7 +136,7 @@ make rules
 | `benches/` | sign-off benches and `measure.py`, which turns their tables into figures |
 | `benches/blocks/` | block testbenches of the bias, the divider and the control logic |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `crossings/` | configuration of the block testbenches and the corner crossings, kept out of CI |
+| `crossings/` | configurations of the block testbenches and corner crossings, and of the burst on the extracted core, kept out of CI |
 | `layout/rules.py` | the project's own measure of LU.b and the wide-metal spacing rules |
 | `tools/crossings_table.py` | writes the crossings tables under `doc/` from a run |
 | `tests/` | measurement and rule-script tests, the burst profile under `tests/cases/`, and the planted faults under `tests/faults/` |
