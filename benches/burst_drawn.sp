@@ -1,6 +1,9 @@
 Readout-burst profile on the extracted core, its edges from slow rail ramps
 .param code=8 ten=1n en0=1 trelease=1u ramp=0 tramp=1n vref_v=0.3
 .include ../spice/ldo.sp
+* The extracted core carries its own wiring, so the schematic's wiring
+* capacitors are left out.
+.param wiring=0
 .include supply.inc
 .include rail.inc
 .include started.inc

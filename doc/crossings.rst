@@ -235,15 +235,16 @@ rail. It then starts from the down ramp's own operating point, 15 mV inside
 the window with no load, adds the standing draw of 10 uA, moves the forced
 rail to the source edge by 0.8 us and releases it at 1 us, and runs the
 profile. The sign-off's bench starts on the source edge itself, but on this
-netlist that operating point failed. One run takes 45 to 60 minutes::
+netlist that operating point failed. The extracted core carries its own
+wiring, so the bench leaves the schematic's wiring capacitors out. One run
+takes over 90 minutes::
 
     make drawn
 
 The target runs the configuration's rows at tt and slow_cold, code 0, and
-its DRC, LVS and extraction. Only slow_cold, code 0, was run, on the sources
-with the trunk order before the taps were placed between static trunks
-(``signoff sim crossings/drawn.toml burst_drawn --corner slow_cold --at
-code=0``, starting on the source edge): Vdown 0.3719 V, Vup 0.4318 V, and
-144.1 mV below Vdown (133.8 mV above Vup), against 100 mV. The run on the
-committed layout did not finish in time for this text, and the row at tt
-was not run.
+its DRC, LVS and extraction. It has no result yet. The one run made, at
+slow_cold, code 0, on the layout before the taps were placed between static
+trunks, read 144.1 mV below Vdown, but its bench still carried the
+schematic's wiring capacitors, so the drawn wiring counted twice
+(design failures list). The mended bench's runs on the committed layout at
+tt and slow_cold, code 0, had not finished when this text was written.

@@ -724,9 +724,9 @@ drawn core's wiring on their nets, named by bench, corner and code.
 Findings from crossings outside the sign-off corners
 ----------------------------------------------------
 
-Findings E1 and E2 come from runs of the whole regulator at a crossing of
-the specification's ranges, at codes or on the extracted core that the
-sign-off leaves out, not from a reviewer.
+Findings E1 to E3 come from runs of the whole regulator at a crossing of
+the specification's ranges, at codes, on the extracted core or at times
+after enable that the sign-off leaves out, not from a reviewer.
 
 .. list-table::
    :header-rows: 1
@@ -746,7 +746,14 @@ sign-off leaves out, not from a reviewer.
        mismatch.
    * - E2
      - Burst at code 0: the disarmed source side's 2 pF hold drags fb_dn
-       through the hand-over, 104.2 mV at slow_cold, 144.1 mV extracted (earlier trunks).
+       through the hand-over, 104.2 mV at slow_cold. No extracted figure.
      - fatal
      - Not mended after three attempts (design failures list).
      - ``burst_codes`` crossing rows, ``make drawn``.
+   * - E3
+     - Step from the idle rail 20 us after enable: the source detector's
+       recent level lags ``fb_dn`` by 61 mV, 115.4 mV at slow_cold, code 0.
+     - serious
+     - None; the Results section of snipe-rail states that the figures
+       hold once the recent levels have settled.
+     - One-off step runs, not kept: 88.8 mV at 60 us, 81.3 mV at 150 us.

@@ -625,10 +625,8 @@ Readout burst at code 0 (burst, codes 0 and 15, and the extracted core, slow_col
    of the rail's fall. The window comparator, whose first stage then sits
    43 mV on the inside, answers about 90 ns after the bus reaches its trip.
    The burst reads 99.1 mV at tt and 104.2 mV at slow_cold, code 0
-   (crossing rows, schematic with the drawn wiring), and 144.1 mV at
-   slow_cold, code 0, on the extracted core with the trunk order before the
-   change below (``make drawn``, started on the source edge); the run on the
-   committed layout did not finish in time for this entry.
+   (crossing rows, schematic with the drawn wiring). The extracted core has
+   no figure (entry on its bench below).
    Three attempts, none kept:
 
    1. The disarmed side's recent level held at the follower of the bus
@@ -663,3 +661,24 @@ Readout burst at code 0 (burst, codes 0 and 15, and the extracted core, slow_col
    after). Between static trunks at the usual 0.6 um, the taps carried 321
    and 287 fF, and the burst at tt, code 0, read 101.7 mV. The burst at
    code 0 stays listed as unmet.
+
+Step soon after enable (step from the idle rail, one-off runs, slow_cold, code 0)
+   Each path arms at ``release`` while the buses still settle, and its
+   detector's recent level (14 Mohm and 2 pF) then follows its bus. At
+   slow_cold, code 0, ``release`` rose 3.2 us after enable with ``fb_dn`` at
+   0.235 V of its final 0.3185 V, and the recent level closed the gap with a
+   time constant of about 55 us. A 0 to 5 mA step from the idle rail 20 us after enable found the
+   source detector's recent level 61 mV below ``fb_dn``, fired 390 ns after
+   the step began and read 115.4 mV below Vdown, against 100 mV (103.6 mV at
+   40 us, 88.8 mV at 60 us, 80.7 mV at 90 us). The specification sets no
+   time after enable. Not mended: the Results section of snipe-rail states
+   that the step and burst figures hold once the recent levels have settled.
+
+Wiring counted twice on the extracted core (burst on the extracted core, slow_cold, code 0)
+   The extracted-core burst bench includes the top level, whose wiring file
+   adds each net's drawn wiring as a capacitor, and the sign-off maps those
+   capacitors onto the extracted nets, which carry the same wiring already.
+   Its one run read 144.1 mV on a layout before the current one. Mended: the
+   bench sets the wiring scale to 0. The runs of the mended bench had not
+   finished when this entry was written, so the extracted core has no burst
+   figure.

@@ -24,7 +24,7 @@ snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-r
 | `vss` | ground | substrate and return |
 | `vssp` | ground | source of MN, joined to `vss` outside the IP |
 | `out` | analog | the rail, with the buck and the 10 nF rail capacitor outside the IP |
-| `vref` | analog input | 0.30 V reference, decoupled and filtered inside |
+| `vref` | analog input | 0.30 V reference, decoupled and filtered inside. The bias block pulls it down with 33.5 nA at tt (30.6 to 37.5 nA over the three corners, one-off runs below), and every figure is for a 10 kohm source: a larger source lowers `vref`, and with it every window edge and the margin of `vref_ok` |
 | `en` | digital input | enable, active high |
 | `code0` to `code3` | digital inputs | set point, Vset = 0.40 V + code x 20 mV |
 
@@ -35,23 +35,25 @@ All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ct
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench, codes |
 |---|---|---|---|---|---|---|
 | Quiescent current | at most 12 uA (stretch 8) | 7.43 uA (7.64 at code 15) | not required | not required | yes (stretch yes) | `iq`, codes 0 and 15 |
-| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 59.6 to 65.1 mV over the three corners and both codes | | | yes (stretch no) | `step_up`, codes 0 and 15 |
+| Undershoot below Vdown, 0 to 5 mA | at most 100 mV (stretch 60) | 59.6 to 65.1 mV over the three corners and both codes, for a step that starts with the rail settled on its source edge and MP carrying 10 uA. With the rail idle inside the window the same step gives more: 68.3 to 81.3 mV (one-off runs below) | | | yes (stretch no) | `step_up`, codes 0 and 15 |
 | Overshoot above Vup, 5 to 0 mA | at most 100 mV | 69.2 to 93.5 mV over the three corners and both codes | | | yes | `step_down`, codes 0 and 15 |
 | Phase margin, 0.1 to 2 mA | at least 50 degrees | 54.1 degrees or more | 72.6 degrees or more | 61.2 degrees or more, 3 points give no value | no | `loop`, codes 0 and 15 |
 | Vdown error | within 20 mV | -9.2 to 6.9 mV | -11.2 to 4.3 mV | -5.6 to 9.8 mV | no, 27 of 180 runs give no value | `window`, codes 0 and 15 |
 | Vup error | within 20 mV | -6.2 to 8.6 mV | -3.2 to 11.5 mV | -10.7 to 6.8 mV | no, as above | `window`, codes 0 and 15 |
 | Code steps | 15 to 25 mV | no value, the sweep stops at one code | not required | not required | no | `codes`, all 16 codes |
-| Burst excursion outside the window | at most 100 mV | 89.6 mV at code 8, 99.1 mV at code 0 | 91.6 mV at code 8, 104.2 mV at code 0 | 90.5 mV at code 8, 96.5 mV at code 0 | no: met at codes 8 and 15, missed at code 0 at slow_cold, and on the extracted core | `burst`, code 8; codes 0 and 15 from the crossing rows |
+| Burst excursion outside the window | at most 100 mV | 89.6 mV at code 8, 99.1 mV at code 0 | 91.6 mV at code 8, 104.2 mV at code 0 | 90.5 mV at code 8, 96.5 mV at code 0 | no: met at codes 8 and 15, missed at code 0 at slow_cold; no figure on the extracted core | `burst`, code 8; codes 0 and 15 from the crossing rows |
 | Overlap of the two devices | at most 10 uA | 3.32 uA | 1.88 uA | 4.92 uA | yes | `burst`, code 8 |
-| Start-up to bias within 10 percent | at most 50 us | 11.3 to 14.3 us over the three corners | | | yes | `startup`, code 8 |
+| Start-up to bias within 10 percent | at most 50 us | 11.3 to 14.3 us over the three corners. The step and burst figures are for a regulator whose detectors' recent levels have settled, as in their benches, which start from an operating point with `en` high; that takes several of their time constants after enable (28 us nominal, about 55 us at slow_cold), and a step 20 us after enable fails the undershoot limit at slow_cold, code 0 (below) | | | yes | `startup`, code 8 |
 
 Of the project's own rows, the rebound after each step, the reverse current into a ramping supply (at most 1.55 uA), the sink current with `vref` at 0.20 V, one firing per load edge for the 0 to 5 mA and 0 to 1 mA steps, one firing at the hand-over from a source hold, both rows of the detector-direction bench, and the hysteresis of both window comparators (9.97 mV or more at 3 sigma, `hysteresis` block bench) are met at every corner. The planted swapped detector is caught at every corner. Not met: conduction inside the window over the burst at slow_cold (885 ns against 300 ns), the hand-over from a 0.5 mA source hold (up to 113.0 mV above Vup), one firing per 5 to 0 mA step at slow_cold, code 15 (the run from the source edge starts with the source latch fired in its operating point and counts two), the buffer loop's phase margin at 0.1 and 0.3 mA (down to 13.8 degrees, `buffer_loop`), the hold ripple rows, and every row of a bench whose DC sweep stops where a flag changes state.
+
+The idle-rail steps, the readiness after enable and the current into `vref` come from one-off runs, not kept in the repository and not run by CI: the `step_up` deck of a `signoff sim` run at each corner and code, changed so that `en` rises at 2 us with the rail forced at the set point, the force fades 5 us before the 0 to 5 mA step, and no standing draw is added. Each undershoot is taken below the Vdown of the same run's edge sweep, on the schematic with the drawn wiring. With the step 150 us after enable, the idle rail reads 78.8 mV at tt, 81.3 mV at slow_cold and 77.0 mV at fast_hot at code 0, and 68.3, 68.5 and 70.1 mV at code 15. Each path arms at `release` while the buses still settle, and each detector's recent level (14 Mohm and 2 pF) then follows its bus, so a step that comes before it has settled needs more bus to fire. At slow_cold, code 0, `release` rose 3.2 us after enable, with `fb_dn` at 0.235 V of its final 0.3185 V, and the source detector's recent level then closed the gap with a time constant of about 55 us. At slow_cold, code 0, the step reads 115.4 mV 20 us after enable, 103.6 mV at 40 us, 88.8 mV at 60 us and 80.7 mV at 90 us, against the 100 mV limit; at 20 us the source detector's recent level sat 61 mV below `fb_dn` when the step began (5.9 mV at 150 us), and the path fired 390 ns after it (250 ns at 150 us). At tt, code 0, the step 20 us after enable reads 93.5 mV. The current into `vref` is read at the step through the bench's 10 kohm.
 
 ![Rail and device currents over the burst profile, tt, code 8](doc/burst_tt.png)
 
 The plot above is the `burst` bench at tt, code 8, from a `signoff sim` run before the edge grid went from 0.5 mV to 1 mV and before the `vref_ok` divider was added (89.3 mV against 89.6 mV in the CI run of the circuits as committed), drawn by `tools/plot_burst.py`, with the drawn wiring. The kick of each firing shows as the spike of MP or MN at each load edge, and the proportional hold follows it. The largest excursion comes when the load returns at 35.1 us while the sink side still holds the lagging buck's surplus, so the rail crosses the whole window before the source path may fire. The design failures and the design review under `doc/` describe the open items.
 
-The burst misses the 100 mV limit at code 0 at slow_cold: the load returns at 35.1 us while the sink holds the lagging buck's surplus, and until the source side arms, its hold ties 2 pF onto `fb_dn`, so the bus lags the falling rail and the source path fires about 230 ns after the rail crosses Vdown. At code 0 the burst reads 99.1 mV at tt, 104.2 mV at slow_cold and 96.5 mV at fast_hot, and at code 15 81.1, 81.1 and 84.5 mV (crossing rows, `signoff sim crossings/crossings.toml burst` at each corner and code, schematic with the drawn wiring). On the extracted core (`make drawn`) it read 144.1 mV at slow_cold, code 0, with the trunk order before the change described in the design failures; the run on the committed layout did not finish in time for this text. Two of three attempts at the cause met the limit in the transient, but each stopped the first operating point of the edge sweeps at some corner and code, so none was kept; the design failures under `doc/` record them, and `signoff/pending` lists the row.
+The burst misses the 100 mV limit at code 0 at slow_cold: the load returns at 35.1 us while the sink holds the lagging buck's surplus, and until the source side arms, its hold ties 2 pF onto `fb_dn`, so the bus lags the falling rail and the source path fires about 230 ns after the rail crosses Vdown. At code 0 the burst reads 99.1 mV at tt, 104.2 mV at slow_cold and 96.5 mV at fast_hot, and at code 15 81.1, 81.1 and 84.5 mV (crossing rows, `signoff sim crossings/crossings.toml burst` at each corner and code, schematic with the drawn wiring). The extracted core has no burst figure: the one run made (144.1 mV at slow_cold, code 0, on an earlier layout) counted the drawn wiring twice, and the runs of the mended bench on the committed layout (`make drawn`'s rows at tt and slow_cold, code 0) had not finished when this text was written. Two of three attempts at the cause met the limit in the transient, but each stopped the first operating point of the edge sweeps at some corner and code, so none was kept; the design failures under `doc/` record them, and `signoff/pending` lists the row.
 
 ## Layout
 
@@ -107,7 +109,7 @@ Run each block's shortest bench at the three sign-off corners and at the crossin
 make crossings
 ```
 
-Run the readout-burst profile on the core extracted from the drawn layout, at tt and slow_cold, code 0, with the edges taken from slow rail ramps (45 to 60 minutes a run, outside CI; the crossings document under `doc/` has its result):
+Run the readout-burst profile on the core extracted from the drawn layout, at tt and slow_cold, code 0, with the edges taken from slow rail ramps (over 90 minutes a run, outside CI; the crossings document under `doc/` describes it):
 
 ```
 make drawn
