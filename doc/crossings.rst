@@ -236,15 +236,18 @@ the window with no load, adds the standing draw of 10 uA, moves the forced
 rail to the source edge by 0.8 us and releases it at 1 us, and runs the
 profile. The sign-off's bench starts on the source edge itself, but on this
 netlist that operating point failed. The extracted core carries its own
-wiring, so the bench leaves the schematic's wiring capacitors out. One run
-takes over 90 minutes::
+wiring, so the bench leaves the schematic's wiring capacitors out. The run
+at slow_cold took about 4 hours, and the one at tt did not finish within the
+bench's 240 minutes::
 
     make drawn
 
 The target runs the configuration's rows at tt and slow_cold, code 0, and
-its DRC, LVS and extraction. It has no result yet. The one run made, at
-slow_cold, code 0, on the layout before the taps were placed between static
-trunks, read 144.1 mV below Vdown, but its bench still carried the
-schematic's wiring capacitors, so the drawn wiring counted twice
-(design failures list). The mended bench's runs on the committed layout at
-tt and slow_cold, code 0, had not finished when this text was written.
+its DRC, LVS and extraction. On the committed layout, slow_cold, code 0
+(``signoff sim crossings/drawn.toml burst_drawn --corner slow_cold --at
+code=0``): Vdown 0.3724 V, Vup 0.4302 V, 115.3 mV below Vdown and 108.1 mV
+above Vup, against 100 mV. The row at tt gave no value: ngspice had not
+finished after 240 minutes. An earlier run, on the layout before the taps
+were placed between static trunks, read 144.1 mV, but its bench still
+carried the schematic's wiring capacitors, so the drawn wiring counted
+twice (design failures list).

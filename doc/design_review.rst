@@ -746,7 +746,7 @@ after enable that the sign-off leaves out, not from a reviewer.
        mismatch.
    * - E2
      - Burst at code 0: the disarmed source side's 2 pF hold drags fb_dn
-       through the hand-over, 104.2 mV at slow_cold. No extracted figure.
+       through the hand-over, 104.2 mV at slow_cold, 115.3 mV extracted.
      - fatal
      - Not mended after three attempts (design failures list).
      - ``burst_codes`` crossing rows, ``make drawn``.

@@ -625,8 +625,9 @@ Readout burst at code 0 (burst, codes 0 and 15, and the extracted core, slow_col
    of the rail's fall. The window comparator, whose first stage then sits
    43 mV on the inside, answers about 90 ns after the bus reaches its trip.
    The burst reads 99.1 mV at tt and 104.2 mV at slow_cold, code 0
-   (crossing rows, schematic with the drawn wiring). The extracted core has
-   no figure (entry on its bench below).
+   (crossing rows, schematic with the drawn wiring), and 115.3 mV at
+   slow_cold, code 0, on the extracted core of the committed layout (its
+   bench mended as in the entry below).
    Three attempts, none kept:
 
    1. The disarmed side's recent level held at the follower of the bus
@@ -679,6 +680,6 @@ Wiring counted twice on the extracted core (burst on the extracted core, slow_co
    adds each net's drawn wiring as a capacitor, and the sign-off maps those
    capacitors onto the extracted nets, which carry the same wiring already.
    Its one run read 144.1 mV on a layout before the current one. Mended: the
-   bench sets the wiring scale to 0. The runs of the mended bench had not
-   finished when this entry was written, so the extracted core has no burst
-   figure.
+   bench sets the wiring scale to 0. On the committed layout the mended
+   bench reads 115.3 mV at slow_cold, code 0; its run at tt did not finish
+   within 240 minutes.
