@@ -668,10 +668,11 @@ Step soon after enable (step from the idle rail, one-off runs, slow_cold, code 0
    detector's recent level (14 Mohm and 2 pF) then follows its bus. At
    slow_cold, code 0, ``release`` rose 3.2 us after enable with ``fb_dn`` at
    0.235 V of its final 0.3185 V, and the recent level closed the gap with a
-   time constant of about 55 us. A 0 to 5 mA step from the idle rail 20 us after enable found the
-   source detector's recent level 61 mV below ``fb_dn``, fired 390 ns after
-   the step began and read 115.4 mV below Vdown, against 100 mV (103.6 mV at
-   40 us, 88.8 mV at 60 us, 80.7 mV at 90 us). The specification sets no
+   time constant of about 55 us. A 0 to 5 mA step from the idle rail 20 us
+   after enable found the source detector's recent level 61 mV below
+   ``fb_dn``, fired 390 ns after the step began and read 115.4 mV below
+   Vdown, against 100 mV (103.6 mV at 40 us, 88.8 mV at 60 us, 80.7 mV at
+   90 us). The specification sets no
    time after enable. Not mended: the Results section of snipe-rail states
    that the step and burst figures hold once the recent levels have settled.
 
