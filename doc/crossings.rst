@@ -197,31 +197,45 @@ is recorded, not a locked row, and stays listed as unmet.
 Burst at the ends of the code range
 -----------------------------------
 
-The readout-burst profile at codes 0 and 15 (``burst_codes``), from
+The readout-burst profile at codes 0, 8 and 15 (``burst_codes``), from
 ``signoff sim crossings/crossings.toml burst --corner C --at code=K`` for
-each corner and code on the sources as committed; code 8 is the sign-off's
-run. The figure is the rail's excursion below the measured Vdown or above
-the measured Vup.
+each corner and code on the sources as committed, schematic with the drawn
+wiring; code 8 at the three sign-off corners is the sign-off's run. The
+figure is the rail's excursion below the measured Vdown or above the
+measured Vup.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code 0
+     - Code 8
      - Code 15
    * - tt
      - 99.1 mV
+     - 89.6 mV
      - 81.1 mV
    * - slow_cold
      - 104.2 mV
+     - 91.6 mV
      - 81.1 mV
    * - fast_hot
      - 96.5 mV
+     - 90.5 mV
      - 84.5 mV
+   * - slow_hot
+     - 112.2 mV
+     - 100.2 mV
+     - 91.4 mV
 
-Code 0 misses the specification's 100 mV at slow_cold. The worst case comes
-where the load returns at 35.1 us while the sink holds the lagging buck's
-surplus (design failures list, review finding E2).
+The worst case at each code is a hand-over: the load returns at 35.1 us
+while the sink holds the lagging buck's surplus, or drops at 20.0 us while
+the source holds its deficit (design failures list, review finding E2).
+Code 0 misses the specification's 100 mV at slow_cold and slow_hot, and
+code 8 at slow_hot. The conduction inside the window reads 332 ns at tt,
+code 15, and 353 and 394 ns at slow_hot, codes 8 and 15, against the 300 ns
+of the sign-off's row, which the sign-off runs at code 8 at its three
+corners only (the same runs).
 
 Burst on the extracted core
 ---------------------------
@@ -242,12 +256,17 @@ bench's 240 minutes::
 
     make drawn
 
-The target runs the configuration's rows at tt and slow_cold, code 0, and
-its DRC, LVS and extraction. On the committed layout, slow_cold, code 0
+The target runs the configuration's rows, the burst below the measured
+Vdown and above the measured Vup at codes 0, 8 and 15 at tt, slow_cold,
+fast_hot and slow_hot, and its DRC, LVS and extraction. Its runs use the
+sign-off's simulator options; without the node shunt the first time point
+of a run failed, and with 1 pS a node the first ramp's operating point
+failed (tt, code 8). On the committed layout, slow_cold, code 0
 (``signoff sim crossings/drawn.toml burst_drawn --corner slow_cold --at
 code=0``): Vdown 0.3724 V, Vup 0.4302 V, 115.3 mV below Vdown and 108.1 mV
-above Vup, against 100 mV. The row at tt gave no value: ngspice had not
-finished after 240 minutes. An earlier run, on the layout before the taps
-were placed between static trunks, read 144.1 mV, but its bench still
-carried the schematic's wiring capacitors, so the drawn wiring counted
-twice (design failures list).
+above Vup, against 100 mV. The other rows have no figure from a run of
+this configuration: the run at tt, code 0, did not finish within the
+bench's 240 minutes, and no other was carried to its end. An earlier run,
+on the layout before the taps were placed between static trunks, read
+144.1 mV, but its bench still carried the schematic's wiring capacitors, so
+the drawn wiring counted twice (design failures list).

@@ -745,10 +745,11 @@ after enable that the sign-off leaves out, not from a reviewer.
      - ``make crossings``: 0.227 to 0.287 V over corners, ranges and
        mismatch.
    * - E2
-     - Burst at code 0: the disarmed source side's 2 pF hold drags fb_dn
-       through the hand-over, 104.2 mV at slow_cold, 115.3 mV extracted.
+     - Burst hand-overs: the disarmed side's 2 pF hold and 1 pF speed-up
+       capacitors hold each bus back; 104.2 mV at slow_cold, code 0,
+       115.3 mV extracted.
      - fatal
-     - Not mended after three attempts (design failures list).
+     - Not mended after four attempts (design failures list).
      - ``burst_codes`` crossing rows, ``make drawn``.
    * - E3
      - Step from the idle rail 20 us after enable: the source detector's

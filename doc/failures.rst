@@ -660,8 +660,8 @@ Readout burst at code 0 (burst, codes 0 and 15, and the extracted core, slow_col
    ``fb_up``, cuts ``fb_dn`` to ``vref_f`` from 81 to 53 fF and the taps'
    wiring from 303 and 234 fF to 276 and 231 fF (extractions before and
    after). Between static trunks at the usual 0.6 um, the taps carried 321
-   and 287 fF, and the burst at tt, code 0, read 101.7 mV. The burst at
-   code 0 stays listed as unmet.
+   and 287 fF, and the burst at tt, code 0, read 101.7 mV. The entry on the
+   hand-overs below holds the fourth attempt.
 
 Step soon after enable (step from the idle rail, one-off runs, slow_cold, code 0)
    Each path arms at ``release`` while the buses still settle, and its
@@ -684,3 +684,52 @@ Wiring counted twice on the extracted core (burst on the extracted core, slow_co
    bench sets the wiring scale to 0. On the committed layout the mended
    bench reads 115.3 mV at slow_cold, code 0; its run at tt did not finish
    within 240 minutes.
+
+Hand-overs with the bus held back (burst, codes 0, 8 and 15, both edges)
+   At a hand-over the disarmed side's hold ties its 2 pF recent level
+   straight onto its divider tap, and the divider's speed-up capacitors,
+   1 pF each, were sized on the divider's testbench for 0.3 pF of load,
+   where the core puts an estimated 0.55 pF of gates and drawn wiring on
+   each tap. So each bus lags the rail through the hand-over, and each
+   window comparator answers late, on both sides: at code 0 the burst
+   reads 98.5 mV below Vdown at 35.5 us and 99.1 mV above Vup at 20.5 us at
+   tt, and 104.2 and 103.4 mV at slow_cold (runs of the burst bench,
+   schematic with the drawn wiring). Fourth attempt, not kept:
+
+   a. A resistor in each hold's tie and larger speed-up capacitors.
+      Scratch runs at tt, code 0: a 1 Mohm tie alone gave 87.9 mV, with
+      0.5 and 2 Mohm within 0.5 mV of it; 2.1 pF of speed-up capacitance
+      alone 81.6 mV, and both 70.7 to 70.9 mV. With 2.1 pF the sink's
+      buffer held MN at up to 5.9 mA for 510 ns with the rail back inside
+      the window at tt, code 15; 1.4 pF gave 80.8 mV at code 0 and 156 ns
+      at code 15, 1.7 pF 76.0 mV and 237 ns. A tie through 1 Mohm before
+      release too left the recent levels 110 mV behind the buses at
+      release, and the sink's rise detector, held high by that gap, fell
+      only 97 us after enable, so the idle current at tt, code 0, was
+      still moving at 100 us; with a direct tie before release it fell
+      after 85 us through 1 Mohm and 65 us through 0.25 Mohm. That version
+      (0.25 Mohm after release, direct before, 1.6 pF, drawn core DRC and
+      LVS clean) read 79.1, 81.2 and 77.7 mV at tt, slow_cold and fast_hot,
+      code 0, but the first point of the burst's edge sweep failed at tt,
+      code 8, in the sign-off's bench, and the source loop's phase margin
+      at tt, code 0, 0.1 mA, fell from 54.1 to 50.1 degrees. The same first
+      point also failed with the committed hold and that layout's wiring
+      file in the crossings configuration, so the failure follows small
+      changes of the netlist rather than the tie itself (not separated
+      further). On the extracted core two runs of it stopped at the first
+      time steps of their first ramp (tt, code 8, and slow_cold, code 0).
+   b. The 1.6 pF capacitors alone, with the hold and layout as committed.
+      In the whole sign-off every row met before stayed met but one, the
+      hand-over overshoot met its row (68.4 to 96.7 mV), and the burst read 75.2, 77.5 and 75.8 mV at code 8, 87.9, 92.6 and
+      84.4 mV at code 0 and 66.1 to 68.7 mV at code 15 (tt, slow_cold,
+      fast_hot), 85.9 to 99.0 mV at slow_hot, and 102.7 mV with the wiring
+      doubled. The one was the conduction inside the window at tt, code 8,
+      which rose from 165 to 425 ns against 300 ns, so the capacitors went
+      back to 1 pF.
+
+Extracted-core runs without the sign-off's node shunt (burst on the extracted core, tt, code 8)
+   Each drawn recent-level resistor is a string of 100 rhigh segments, and
+   by estimate the sign-off's 10 pS from every node pulls the detectors'
+   levels a few millivolts below their buses. Without the shunt the first time point of
+   the first ramp failed, and with 1 pS a node its operating point failed.
+   The configuration keeps the sign-off's options.
