@@ -719,17 +719,18 @@ Hand-overs with the bus held back (burst, codes 0, 8 and 15, both edges)
       further). On the extracted core two runs of it stopped at the first
       time steps of their first ramp (tt, code 8, and slow_cold, code 0).
    b. The 1.6 pF capacitors alone, with the hold and layout as committed.
-      In the whole sign-off every row met before stayed met but one, the
-      hand-over overshoot met its row (68.4 to 96.7 mV), and the burst read 75.2, 77.5 and 75.8 mV at code 8, 87.9, 92.6 and
+      The burst read 75.2, 77.5 and 75.8 mV at code 8, 87.9, 92.6 and
       84.4 mV at code 0 and 66.1 to 68.7 mV at code 15 (tt, slow_cold,
       fast_hot), 85.9 to 99.0 mV at slow_hot, and 102.7 mV with the wiring
-      doubled. The one was the conduction inside the window at tt, code 8,
-      which rose from 165 to 425 ns against 300 ns, so the capacitors went
-      back to 1 pF.
+      doubled, and in the whole sign-off the hand-over overshoot met its
+      row (68.4 to 96.7 mV). Every row met before stayed met but one: the
+      conduction inside the window at tt, code 8, rose from 165 to 425 ns
+      against 300 ns, so the capacitors went back to 1 pF.
 
 Extracted-core runs without the sign-off's node shunt (burst on the extracted core, tt, code 8)
    Each drawn recent-level resistor is a string of 100 rhigh segments, and
    by estimate the sign-off's 10 pS from every node pulls the detectors'
-   levels a few millivolts below their buses. Without the shunt the first time point of
-   the first ramp failed, and with 1 pS a node its operating point failed.
+   levels a few millivolts below their buses. Without the shunt the first
+   time point of the first ramp failed, and with 1 pS a node its operating
+   point failed.
    The configuration keeps the sign-off's options.
