@@ -243,30 +243,31 @@ Burst on the extracted core
 ``crossings/drawn.toml`` runs the core as Magic extracts it from the drawn
 layout, with every device and its wiring capacitance, and the divider and
 control logic as schematics. On that netlist the DC stepping of the edge
-sweeps stopped, while a single operating point converges, so its bench ``benches/burst_drawn.sp`` takes each edge as
-the rail at which its device reaches 10 uA on a 0.5 mV/us ramp of the forced
-rail. It then starts from the down ramp's own operating point, 15 mV inside
-the window with no load, adds the standing draw of 10 uA, moves the forced
-rail to the source edge by 0.8 us and releases it at 1 us, and runs the
-profile. The sign-off's bench starts on the source edge itself, but on this
-netlist that operating point failed. The extracted core carries its own
-wiring, so the bench leaves the schematic's wiring capacitors out. The run
-at slow_cold took about 4 hours, and the one at tt did not finish within the
-bench's 240 minutes::
+sweeps stopped, while a single operating point converges, so its bench
+``benches/burst_drawn.sp`` takes each edge as the rail at which its device
+reaches 10 uA on a 0.5 mV/us ramp of the forced rail. It then starts from
+the down ramp's own operating point, 15 mV inside the window with no load,
+adds the standing draw of 10 uA, moves the forced rail to the source edge by
+0.8 us and releases it at 1 us, and runs the profile. The sign-off's bench
+starts on the source edge itself, but on this netlist that operating point
+failed. The extracted core carries its own wiring, so the bench leaves the
+schematic's wiring capacitors out. A run takes about 4 hours at slow_cold,
+and at tt, code 0, it ran past the bench's 240 minutes::
 
     make drawn
 
-The target runs the configuration's rows, the burst below the measured
-Vdown and above the measured Vup at codes 0, 8 and 15 at tt, slow_cold,
-fast_hot and slow_hot, and its DRC, LVS and extraction. Its runs use the
-sign-off's simulator options; without the node shunt the first time point
-of a run failed, and with 1 pS a node the first ramp's operating point
-failed (tt, code 8). On the committed layout, slow_cold, code 0
-(``signoff sim crossings/drawn.toml burst_drawn --corner slow_cold --at
-code=0``): Vdown 0.3724 V, Vup 0.4302 V, 115.3 mV below Vdown and 108.1 mV
-above Vup, against 100 mV. The other rows have no figure from a run of
-this configuration: the run at tt, code 0, did not finish within the
-bench's 240 minutes, and no other was carried to its end. An earlier run,
-on the layout before the taps were placed between static trunks, read
-144.1 mV, but its bench still carried the schematic's wiring capacitors, so
-the drawn wiring counted twice (design failures list).
+The target runs the configuration's rows, the burst below the measured Vdown
+and above the measured Vup at codes 0, 8 and 15 at tt, slow_cold, fast_hot
+and slow_hot, and its DRC, LVS and extraction. Its runs use the sign-off's
+simulator options; without the node shunt the first time point of a run
+failed, and with 1 pS a node the first ramp's operating point failed (tt,
+code 8). On the committed layout, slow_cold, code 0 (``signoff sim
+crossings/drawn.toml burst_drawn --corner slow_cold --at code=0``): Vdown
+0.3724 V, Vup 0.4302 V, 115.3 mV below Vdown and 108.1 mV above Vup, against
+100 mV. The burst misses at tt, code 0, as well, and at code 8 at tt,
+slow_cold and slow_hot, in runs that start the same profile 150 us after
+enable on the same extracted netlist, without the node shunt. Those misses
+have no figure from this configuration, and neither have its other rows. An
+earlier run, on the layout before the taps were placed between static
+trunks, read 144.1 mV, but its bench still carried the schematic's wiring
+capacitors, so the drawn wiring counted twice (design failures list).

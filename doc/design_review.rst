@@ -554,8 +554,8 @@ drawn core's wiring on their nets, named by bench, corner and code.
      - Burst bench, code 8, on the circuits of commit b5cab43: 89.3 mV at
        tt, 91.3 mV at slow_cold and 90.4 mV at fast_hot, overlap 3.4, 1.9
        and 5.0 uA, conduction inside the window 165, 880 and 127 ns. Met
-       but for conduction inside the window at slow_cold (pending, first
-       attempt, see the design failures).
+       there on the schematic but for conduction inside the window at
+       slow_cold (pending, first attempt, see the design failures).
    * - G2
      - Same run: the sink path, armed with the rail 230 mV above Vset, never
        fires, because its recent level followed the bus while disarmed.
@@ -745,11 +745,11 @@ after enable that the sign-off leaves out, not from a reviewer.
      - ``make crossings``: 0.227 to 0.287 V over corners, ranges and
        mismatch.
    * - E2
-     - Burst hand-overs: the disarmed side's 2 pF hold and 1 pF speed-up
-       capacitors hold each bus back; 104.2 mV at slow_cold, code 0,
-       115.3 mV extracted.
+     - Burst hand-overs: disarmed 2 pF holds and 1 pF speed-up capacitors
+       hold each bus back; codes 0 and 8 miss, 115.3 mV extracted,
+       slow_cold, code 0.
      - fatal
-     - Not mended after four attempts (design failures list).
+     - Not mended; four attempts (design failures list).
      - ``burst_codes`` crossing rows, ``make drawn``.
    * - E3
      - Step from the idle rail 20 us after enable: the source detector's

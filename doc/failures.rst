@@ -682,8 +682,7 @@ Wiring counted twice on the extracted core (burst on the extracted core, slow_co
    capacitors onto the extracted nets, which carry the same wiring already.
    Its one run read 144.1 mV on a layout before the current one. Mended: the
    bench sets the wiring scale to 0. On the committed layout the mended
-   bench reads 115.3 mV at slow_cold, code 0; its run at tt did not finish
-   within 240 minutes.
+   bench reads 115.3 mV at slow_cold, code 0.
 
 Hand-overs with the bus held back (burst, codes 0, 8 and 15, both edges)
    At a hand-over the disarmed side's hold ties its 2 pF recent level

@@ -30,7 +30,7 @@ snipe-rail is a transient-assist linear regulator in IHP SG13G2 for the column-r
 
 ## Results
 
-All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl`), with the drawn core's wiring on the schematic's nets as one grounded capacitor a net (see Layout below). They come from the clean-clone CI run of commit 71ad9b6, whose circuits, drawn wiring and benches are those committed, in which `signoff/ldo.toml` ended SIGNOFF OPEN. The codes 0 and 15 of the burst come from the crossing rows named below. No figure in the table comes from the extracted core or from the model, which is not built. Every window figure is the mean plus or minus three sigma of the mismatch samples that completed. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
+All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ctrl`), with the drawn core's wiring on the schematic's nets as one grounded capacitor a net (see Layout below). They come from the clean-clone CI run of commit 71ad9b6, whose circuits, drawn wiring and benches are those committed, in which `signoff/ldo.toml` ended SIGNOFF OPEN. The codes 0 and 15 of the burst come from the crossing rows named below. No figure in the corner columns comes from the extracted core or from the model, which is not built. Every window figure is the mean plus or minus three sigma of the mismatch samples that completed. A row that is not met, or that a run cannot measure, is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Met | Bench, codes |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ All figures below are for the schematic netlists (`ldo_core`, `ldo_dac`, `ldo_ct
 | Vdown error | within 20 mV | -9.2 to 6.9 mV | -11.2 to 4.3 mV | -5.6 to 9.8 mV | no, 27 of 180 runs give no value | `window`, codes 0 and 15 |
 | Vup error | within 20 mV | -6.2 to 8.6 mV | -3.2 to 11.5 mV | -10.7 to 6.8 mV | no, as above | `window`, codes 0 and 15 |
 | Code steps | 15 to 25 mV | no value, the sweep stops at one code | not required | not required | no | `codes`, all 16 codes |
-| Burst excursion outside the window | at most 100 mV | 89.6 mV at code 8, 99.1 mV at code 0 | 91.6 mV at code 8, 104.2 mV at code 0 | 90.5 mV at code 8, 96.5 mV at code 0 | no: missed on the schematic with the drawn wiring at code 0 at slow_cold (104.2 mV) and at codes 0 and 8 at slow_hot (112.2 and 100.2 mV, below), and on the extracted core at slow_cold, code 0 (115.3 mV); the extracted core's other codes and corners have no figure | `burst`, code 8; codes 0 and 15 from the crossing rows |
+| Burst excursion outside the window | at most 100 mV | 89.6 mV at code 8, 99.1 mV at code 0 | 91.6 mV at code 8, 104.2 mV at code 0 | 90.5 mV at code 8, 96.5 mV at code 0 | no: missed on the schematic with the drawn wiring at code 0 at slow_cold (104.2 mV) and at codes 0 and 8 at slow_hot (112.2 and 100.2 mV), and on the extracted core at code 0 at tt and slow_cold (115.3 mV at slow_cold) and at code 8 at tt, slow_cold and slow_hot (below) | `burst`, code 8; codes 0 and 15 from the crossing rows |
 | Overlap of the two devices | at most 10 uA | 3.32 uA | 1.88 uA | 4.92 uA | yes | `burst`, code 8 |
 | Start-up to bias within 10 percent | at most 50 us | 11.3 to 14.3 us over the three corners. The step and burst figures are for a regulator whose detectors' recent levels have settled, as in their benches, which start from an operating point with `en` high; that takes several of their time constants after enable (28 us nominal, about 55 us at slow_cold), and a step 20 us after enable fails the undershoot limit at slow_cold, code 0 (below) | | | yes | `startup`, code 8 |
 
@@ -53,7 +53,7 @@ The idle-rail steps, the readiness after enable and the current into `vref` come
 
 The plot above is the `burst` bench at tt, code 8, from a `signoff sim` run before the edge grid went from 0.5 mV to 1 mV and before the `vref_ok` divider was added (89.3 mV against 89.6 mV in the CI run of the circuits as committed), drawn by `tools/plot_burst.py`, with the drawn wiring. The kick of each firing shows as the spike of MP or MN at each load edge, and the proportional hold follows it. The largest excursion comes when the load returns at 35.1 us while the sink side still holds the lagging buck's surplus, so the rail crosses the whole window before the source path may fire. The design failures and the design review under `doc/` describe the open items.
 
-The burst misses the 100 mV limit at code 0 at slow_cold and at codes 0 and 8 at slow_hot (ss, 1.08 V, 85 C). Its worst edges are the hand-overs, where the load returns at 35.1 us while the sink holds the lagging buck's surplus, or drops at 20.0 us while the source holds its deficit. Until a side arms, its hold ties the 2 pF recent level straight onto its divider tap, and the divider's 1 pF speed-up capacitors meet an estimated 0.55 pF of gates and drawn wiring on each tap, so the bus lags the rail and the window comparator answers late. On the schematic with the drawn wiring the burst reads 99.1 mV at tt, 104.2 mV at slow_cold and 96.5 mV at fast_hot at code 0, 81.1, 81.1 and 84.5 mV at code 15, and 112.2, 100.2 and 91.4 mV at slow_hot at codes 0, 8 and 15 (`signoff sim crossings/crossings.toml burst --corner C --at code=K`; the crossings document under `doc/` has the table). On the extracted core of the committed layout it misses at slow_cold, code 0: 115.3 mV below Vdown and 108.1 mV above Vup (`signoff sim crossings/drawn.toml burst_drawn --corner slow_cold --at code=0`, about 4 hours). Its other rows, both edges at codes 0, 8 and 15 at four corners, have no figure from a run: the run at tt, code 0, did not finish within the bench's 240 minutes, and no other was carried to its end. An earlier extracted figure, 144.1 mV, came from a bench that counted the drawn wiring twice and is withdrawn. Four attempts at the cause were made and none was kept: three stopped the first operating point of an edge sweep at some corner and code, and the fourth, a resistor in each hold's tie with 1.6 pF speed-up capacitors, did so at tt, code 8, while the larger capacitors alone raised the conduction inside the window at tt, code 8, from 165 to 425 ns against 300 ns. The design failures under `doc/` record them, and `signoff/pending` lists the row.
+The burst misses the 100 mV limit on the schematic with the drawn wiring at code 0 at slow_cold and at codes 0 and 8 at slow_hot (ss, 1.08 V, 85 C), and on the extracted core at code 0 at tt and slow_cold and at code 8 at tt, slow_cold and slow_hot. Its worst edges are the hand-overs, where the load returns at 35.1 us while the sink holds the lagging buck's surplus, or drops at 20.0 us while the source holds its deficit. Until a side arms, its hold ties the 2 pF recent level straight onto its divider tap, and the divider's 1 pF speed-up capacitors meet an estimated 0.55 pF of gates and drawn wiring on each tap, so the bus lags the rail and the window comparator answers late. On the schematic with the drawn wiring the burst reads 99.1 mV at tt, 104.2 mV at slow_cold and 96.5 mV at fast_hot at code 0, 81.1, 81.1 and 84.5 mV at code 15, and 112.2, 100.2 and 91.4 mV at slow_hot at codes 0, 8 and 15 (`signoff sim crossings/crossings.toml burst --corner C --at code=K`; the crossings document under `doc/` has the table). On the extracted core of the committed layout it reads 115.3 mV below Vdown and 108.1 mV above Vup at slow_cold, code 0 (`signoff sim crossings/drawn.toml burst_drawn --corner slow_cold --at code=0`, about 4 hours). Its misses at tt, code 0, and at code 8 come from runs that start the same profile 150 us after enable on the same extracted netlist, without the node shunt; they have no figure from the project's own configuration, and neither have its other rows. An earlier extracted figure, 144.1 mV, came from a bench that counted the drawn wiring twice and is withdrawn. Four attempts at the cause were made and none was kept: three stopped the first operating point of an edge sweep at some corner and code, and the fourth, a resistor in each hold's tie with 1.6 pF speed-up capacitors, did so at tt, code 8, while the larger capacitors alone raised the conduction inside the window at tt, code 8, from 165 to 425 ns against 300 ns. The design failures under `doc/` record them, and `signoff/pending` lists the row.
 
 ## Layout
 
