@@ -259,15 +259,14 @@ and at tt, code 0, it ran past the bench's 240 minutes::
 The target runs the configuration's rows, the burst below the measured Vdown
 and above the measured Vup at codes 0, 8 and 15 at tt, slow_cold, fast_hot
 and slow_hot, and its DRC, LVS and extraction. Its runs use the sign-off's
-simulator options; without the node shunt the first time point of a run
-failed, and with 1 pS a node the first ramp's operating point failed (tt,
-code 8). On the committed layout, slow_cold, code 0 (``signoff sim
-crossings/drawn.toml burst_drawn --corner slow_cold --at code=0``): Vdown
-0.3724 V, Vup 0.4302 V, 115.3 mV below Vdown and 108.1 mV above Vup, against
-100 mV. The burst misses at tt, code 0, as well, and at code 8 at tt,
-slow_cold and slow_hot, in runs that start the same profile 150 us after
-enable on the same extracted netlist, without the node shunt. Those misses
-have no figure from this configuration, and neither have its other rows. An
-earlier run, on the layout before the taps were placed between static
-trunks, read 144.1 mV, but its bench still carried the schematic's wiring
-capacitors, so the drawn wiring counted twice (design failures list).
+simulator options, its node shunt included (design failures list). On the
+committed layout, slow_cold, code 0 (``signoff sim crossings/drawn.toml
+burst_drawn --corner slow_cold --at code=0``): Vdown 0.3724 V, Vup 0.4302 V,
+115.3 mV below Vdown and 108.1 mV above Vup, against 100 mV. The burst
+misses at tt, code 0, as well, and at code 8 at tt, slow_cold and slow_hot,
+in runs that start the same profile 150 us after enable on the same
+extracted netlist, without the node shunt. Those misses have no figure from
+this configuration, and neither have its other rows. An earlier run, on the
+layout before the taps were placed between static trunks, read 144.1 mV, but
+its bench still carried the schematic's wiring capacitors, so the drawn
+wiring counted twice (design failures list).

@@ -731,5 +731,4 @@ Extracted-core runs without the sign-off's node shunt (burst on the extracted co
    by estimate the sign-off's 10 pS from every node pulls the detectors'
    levels a few millivolts below their buses. Without the shunt the first
    time point of the first ramp failed, and with 1 pS a node its operating
-   point failed.
-   The configuration keeps the sign-off's options.
+   point failed. The configuration keeps the sign-off's options.
